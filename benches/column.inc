@@ -1,5 +1,6 @@
-* Column rig: supplies, clock, sequencer through d_cosim, bitline and charge sink, ADC sampler and Cf meter.
-* The deck that includes it sets tper, trel, the int_cycles bits (cyc3..cyc0, 0 or 1) and the sink level source vlevel.
+* Column rig: supplies, clock, sequencer through d_cosim, bitline and charge sink, charge meter, ADC sampler
+* and Cf meter. The deck that includes it sets tper, trel, the int_cycles bits (cyc3..cyc0, 0 or 1), the sink
+* level source vlevel and the ADC preset source vpreset.
 
 * SUPPLIES
 vvdda vdda 0 pwl(0 0 50n {vdd})
@@ -56,25 +57,35 @@ vsense bl sink_drain 0                 $ ammeter for the delivered charge
 xsink sink_drain sink_gate sink_source vneg sg13_hv_nmos w=2u l=1u
 rdegen sink_source vneg 20k
 
+* CHARGE METER
+* The sink current is copied into 1 pF, so v(qmeter) in volts is the charge delivered so far in pC. The
+* meter is held at zero until 260 ns, because the operating point leaves the ideal integrator at an
+* arbitrary voltage, which at 100 C reached thousands of volts and cost the readings their digits.
+fmeter 0 qmeter vsense 1
+cmeter qmeter 0 1p
+rmeter qmeter 0 1e15
+.model clear_switch sw(vt=0.5 vh=0.01 ron=1 roff=1e15)
+vmeter_clear meter_clear 0 pwl(0 1 260n 1 260.1n 0)
+smeter_clear qmeter 0 meter_clear 0 clear_switch
+
 * ADC SAMPLER
-* The sampling capacitor is preset to mid-scale while its switch is open, so every reset clears a 1 pF kick.
-* The preset closes 1 ns after the sampling switch opens and opens at once when tracking starts, so the
-* held value is never pulled toward the preset.
-.model track_invert d_inverter(rise_delay=1n fall_delay=10p)
-atrackb dtrack dtrackb track_invert
-atrackbout [dtrackb] [trackb] to_analog
+* The ADC samples when track falls at the end of hold and converts with its switch open through idle,
+* reset and the first gap. Its capacitor keeps the sample until the falling rst_ph that ends the next reset,
+* where the decks read it, and is then preset to a residue by vpreset during the first gap, as a SAR
+* array leaves it. The preset opens with the rising track at once, so it never meets the sampling switch.
+.model preset_gate d_nor(rise_delay=1n fall_delay=10p)
+apreset [dtrack dhold drst] dpreset preset_gate
+apresetout [dpreset] [preset] to_analog
 .model adc_switch sw(vt={vddd/2} vh=0.01 ron=300 roff=1e12)
 sadc out adc track 0 adc_switch
-spreset adc adc_preset trackb 0 adc_switch
-vpreset adc_preset 0 0.6
+spreset adc adc_preset preset 0 adc_switch
 cadc adc 0 1p
 
 * CF METER
 * A second feedback instance with both switches open, its output ramped over the signal range.
-xmeter vdda_meter 0 meter_sum meter_out meter_bl meter_rst meter_rstb meter_hold meter_holdb feedback
-xmeter_rst vdda_meter vddd 0 0 meter_rst meter_rstb levelshift
-xmeter_hold vdda_meter vddd 0 vddd meter_hold meter_holdb levelshift
+xmeter vdda_meter 0 meter_sum meter_out meter_bl meter_rst meter_rstb meter_hold meter_holdb meter_vhi_rst meter_vhi_hold feedback
+xmeter_rst vdda_meter vddd 0 0 meter_rst meter_rstb meter_vhi_rst levelshift
+xmeter_hold vdda_meter vddd 0 vddd meter_hold meter_holdb meter_vhi_hold levelshift
 vmeter_sum meter_sum 0 0.3
 vmeter_bl meter_bl 0 0.3
 vmeter_out meter_out 0 pwl(0 0.3 100n 0.3 300n 0.9 320n 0.9)
-.meas tran meter_current avg i(vmeter_sum) from=120n to=280n

@@ -1,4 +1,4 @@
-prasettle convert: conversions of 0, 15, 30, 45, 60 and 0 fC on the whole column
+prasettle convert: conversions of 0, 15, 30, 45, 60, 0, 100 and 0 fC on the whole column
 .param vdd=3.3 vddd=1.2
 .param tper=5n trel=401n
 .param cyc3=0 cyc2=1 cyc1=1 cyc0=1
@@ -6,37 +6,80 @@ prasettle convert: conversions of 0, 15, 30, 45, 60 and 0 fC on the whole column
 .include column.inc
 
 * CHARGE PER CONVERSION
-* Sink gate drive above vneg for about 15, 30, 45 and 60 fC in a 2 ns window. Conversion k starts near 397.5n + k*90n.
-.param drive15=1.13 drive30=1.42 drive45=1.70 drive60=1.99
-vlevel level 0 pwl(0 0 500n 0 500.1n {drive15} 590n {drive15} 590.1n {drive30}
-+ 680n {drive30} 680.1n {drive45} 770n {drive45} 770.1n {drive60} 860n {drive60} 860.1n 0)
+* Sink gate drive above vneg for about 15, 30, 45, 60 and 100 fC in a 2 ns window. Conversion k starts
+* with its reset near 397.5n + k*95n, and its drive is set 12.5 ns into that reset.
+.param drive15=1.13 drive30=1.42 drive45=1.70 drive60=1.99 drive100=2.76
+vlevel level 0 pwl(0 0 505n 0 505.1n {drive15} 600n {drive15} 600.1n {drive30} 695n {drive30} 695.1n {drive45}
++ 790n {drive45} 790.1n {drive60} 885n {drive60} 885.1n 0 980n 0 980.1n {drive100} 1075n {drive100} 1075.1n 0)
 
-.save v(out) v(adc) v(track) i(vsense) i(vvdda) i(vmeter_sum) v(meter_out)
-.tran 20p 940n
+* ADC RESIDUE
+* The preset starts at 0 V before the first conversion and then takes turns between 0.9 V and 0 V, so
+* the kick of the closing ADC switch is seen from both sides.
+vpreset adc_preset 0 pwl(0 0 450n 0 450.1n 0.9 545n 0.9 545.1n 0 640n 0 640.1n 0.9 735n 0.9 735.1n 0
++ 830n 0 830.1n 0.9 925n 0.9 925.1n 0 1020n 0 1020.1n 0.9 1115n 0.9 1115.1n 0)
+
+* DEVICE VOLTAGE
+* Every node of every device of the column, written with the waveforms below for the stress measurement.
+* The list is generated from the cells by benches/measure.py save-lines (make stress).
+.include ../build/stress/convert.inc
+
+.save v(out) v(adc) v(rst_ph) v(hold_ph) v(vddd) v(qmeter) i(vvdda) i(vmeter_sum) v(meter_out)
+
+.control
+tran 20p 1190n
+write stress.raw
 
 * HELD OUTPUTS
-* The ADC keeps the value on its capacitor when track falls at the end of hold.
-.meas tran held0 find v(adc) when v(track)='vddd/2' fall=1
-.meas tran held1 find v(adc) when v(track)='vddd/2' fall=2
-.meas tran held2 find v(adc) when v(track)='vddd/2' fall=3
-.meas tran held3 find v(adc) when v(track)='vddd/2' fall=4
-.meas tran held4 find v(adc) when v(track)='vddd/2' fall=5
-.meas tran held5 find v(adc) when v(track)='vddd/2' fall=6
+* Conversion k is sampled when track falls at the end of its hold and read at the falling rst_ph that ends
+* the next reset, late in the ADC's window. reset<k> is the output when the reset switch of conversion k opens.
+let half = vecmax(v(vddd)) / 2
+meas tran held0 find v(adc) when v(rst_ph)=$&half fall=2
+meas tran held1 find v(adc) when v(rst_ph)=$&half fall=3
+meas tran held2 find v(adc) when v(rst_ph)=$&half fall=4
+meas tran held3 find v(adc) when v(rst_ph)=$&half fall=5
+meas tran held4 find v(adc) when v(rst_ph)=$&half fall=6
+meas tran held5 find v(adc) when v(rst_ph)=$&half fall=7
+meas tran held6 find v(adc) when v(rst_ph)=$&half fall=8
+meas tran held7 find v(adc) when v(rst_ph)=$&half fall=9
+meas tran reset0 find v(out) when v(rst_ph)=$&half fall=1
+meas tran reset1 find v(out) when v(rst_ph)=$&half fall=2
+meas tran reset2 find v(out) when v(rst_ph)=$&half fall=3
+meas tran reset3 find v(out) when v(rst_ph)=$&half fall=4
+meas tran reset4 find v(out) when v(rst_ph)=$&half fall=5
+meas tran reset5 find v(out) when v(rst_ph)=$&half fall=6
+meas tran reset6 find v(out) when v(rst_ph)=$&half fall=7
+meas tran reset7 find v(out) when v(rst_ph)=$&half fall=8
 
 * DELIVERED CHARGE
-* From the opening of the reset switch to the opening of the hold switch, the span in which charge at bl
-* reaches Cf.
-.meas tran charge0 integ i(vsense) from=424n to=466n
-.meas tran charge1 integ i(vsense) from=514n to=556n
-.meas tran charge2 integ i(vsense) from=604n to=646n
-.meas tran charge3 integ i(vsense) from=694n to=736n
-.meas tran charge4 integ i(vsense) from=784n to=826n
-.meas tran charge5 integ i(vsense) from=874n to=916n
+* The charge meter before each conversion's transfer, when its reset switch opens, and after it, when its
+* hold switch opens.
+meas tran qa0 find v(qmeter) when v(rst_ph)=$&half fall=1
+meas tran qa1 find v(qmeter) when v(rst_ph)=$&half fall=2
+meas tran qa2 find v(qmeter) when v(rst_ph)=$&half fall=3
+meas tran qa3 find v(qmeter) when v(rst_ph)=$&half fall=4
+meas tran qa4 find v(qmeter) when v(rst_ph)=$&half fall=5
+meas tran qa5 find v(qmeter) when v(rst_ph)=$&half fall=6
+meas tran qa6 find v(qmeter) when v(rst_ph)=$&half fall=7
+meas tran qa7 find v(qmeter) when v(rst_ph)=$&half fall=8
+meas tran qb0 find v(qmeter) when v(hold_ph)=$&half rise=1
+meas tran qb1 find v(qmeter) when v(hold_ph)=$&half rise=2
+meas tran qb2 find v(qmeter) when v(hold_ph)=$&half rise=3
+meas tran qb3 find v(qmeter) when v(hold_ph)=$&half rise=4
+meas tran qb4 find v(qmeter) when v(hold_ph)=$&half rise=5
+meas tran qb5 find v(qmeter) when v(hold_ph)=$&half rise=6
+meas tran qb6 find v(qmeter) when v(hold_ph)=$&half rise=7
+meas tran qb7 find v(qmeter) when v(hold_ph)=$&half rise=8
 
 * SUPPLY
-* Four whole conversions, reset edge to reset edge.
-.meas tran supply_current avg i(vvdda) from=487.5n to=847.5n
-.meas tran meter_low find v(meter_out) at=120n
-.meas tran meter_high find v(meter_out) at=280n
-.meas tran meter_slope param='(meter_high - meter_low) / 160n'
+* Four whole conversions, from the falling rst_ph of conversion 1 to that of conversion 5.
+meas tran supply_from when v(rst_ph)=$&half fall=2
+meas tran supply_to when v(rst_ph)=$&half fall=6
+meas tran supply_current avg i(vvdda) from=$&supply_from to=$&supply_to
+meas tran meter_current avg i(vmeter_sum) from=120n to=280n
+meas tran meter_low find v(meter_out) at=120n
+meas tran meter_high find v(meter_out) at=280n
+let meter_slope = (meter_high - meter_low) / 160n
+print meter_slope
+quit
+.endc
 .end

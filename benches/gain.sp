@@ -1,4 +1,4 @@
-prasettle gain: conversions of 6 to 60 fC rising, then falling, on the whole column
+prasettle gain: conversions of 0 to 66 fC rising, then falling, on the whole column
 .param vdd=3.3 vddd=1.2
 .param tper=5n trel=401n
 .param cyc3=0 cyc2=1 cyc1=1 cyc0=1
@@ -7,48 +7,64 @@ prasettle gain: conversions of 6 to 60 fC rising, then falling, on the whole col
 
 * CHARGE PER CONVERSION
 * Sink gate drive above vneg for about 6, 21, 36, 51 and 66 fC at the slow corner, which spans outputs of
-* 0.3 to 0.9 V on its 110 fF. Conversion k starts near 397.5n + k*90n, and its drive is set 12.5 ns into
-* its reset.
+* 0.3 to 0.9 V on its 110 fF. Conversion k starts with its reset near 397.5n + k*95n, and its drive is set
+* 12.5 ns into that reset. The first and the last conversion carry no charge.
 .param drive6=0.93 drive21=1.25 drive36=1.53 drive51=1.81 drive66=2.16
-vlevel level 0 pwl(0 0 500n 0 500.1n {drive6} 590n {drive6} 590.1n {drive21} 680n {drive21} 680.1n {drive36}
-+ 770n {drive36} 770.1n {drive51} 860n {drive51} 860.1n {drive66} 950n {drive66} 950.1n {drive66}
-+ 1040n {drive66} 1040.1n {drive51} 1130n {drive51} 1130.1n {drive36} 1220n {drive36} 1220.1n {drive21}
-+ 1310n {drive21} 1310.1n {drive6} 1400n {drive6} 1400.1n 0)
+vlevel level 0 pwl(0 0 505n 0 505.1n {drive6} 600n {drive6} 600.1n {drive21} 695n {drive21} 695.1n {drive36}
++ 790n {drive36} 790.1n {drive51} 885n {drive51} 885.1n {drive66} 980n {drive66} 980.1n {drive66}
++ 1075n {drive66} 1075.1n {drive51} 1170n {drive51} 1170.1n {drive36} 1265n {drive36} 1265.1n {drive21}
++ 1360n {drive21} 1360.1n {drive6} 1455n {drive6} 1455.1n 0)
+vpreset adc_preset 0 0.6
 
-.save v(adc) v(track) i(vsense) i(vmeter_sum) v(meter_out)
-.tran 20p 1480n
+.save v(adc) v(rst_ph) v(hold_ph) v(vddd) v(qmeter) i(vmeter_sum) v(meter_out)
 
-* HELD OUTPUTS
-.meas tran held0 find v(adc) when v(track)='vddd/2' fall=1
-.meas tran held1 find v(adc) when v(track)='vddd/2' fall=2
-.meas tran held2 find v(adc) when v(track)='vddd/2' fall=3
-.meas tran held3 find v(adc) when v(track)='vddd/2' fall=4
-.meas tran held4 find v(adc) when v(track)='vddd/2' fall=5
-.meas tran held5 find v(adc) when v(track)='vddd/2' fall=6
-.meas tran held6 find v(adc) when v(track)='vddd/2' fall=7
-.meas tran held7 find v(adc) when v(track)='vddd/2' fall=8
-.meas tran held8 find v(adc) when v(track)='vddd/2' fall=9
-.meas tran held9 find v(adc) when v(track)='vddd/2' fall=10
-.meas tran held10 find v(adc) when v(track)='vddd/2' fall=11
-.meas tran held11 find v(adc) when v(track)='vddd/2' fall=12
+.control
+tran 20p 1570n
 
-* DELIVERED CHARGE
-* From the opening of the reset switch to the opening of the hold switch, the span in which charge at bl
-* reaches Cf.
-.meas tran charge0 integ i(vsense) from=424n to=466n
-.meas tran charge1 integ i(vsense) from=514n to=556n
-.meas tran charge2 integ i(vsense) from=604n to=646n
-.meas tran charge3 integ i(vsense) from=694n to=736n
-.meas tran charge4 integ i(vsense) from=784n to=826n
-.meas tran charge5 integ i(vsense) from=874n to=916n
-.meas tran charge6 integ i(vsense) from=964n to=1006n
-.meas tran charge7 integ i(vsense) from=1054n to=1096n
-.meas tran charge8 integ i(vsense) from=1144n to=1186n
-.meas tran charge9 integ i(vsense) from=1234n to=1276n
-.meas tran charge10 integ i(vsense) from=1324n to=1366n
-.meas tran charge11 integ i(vsense) from=1414n to=1456n
-
-.meas tran meter_low find v(meter_out) at=120n
-.meas tran meter_high find v(meter_out) at=280n
-.meas tran meter_slope param='(meter_high - meter_low) / 160n'
+* HELD OUTPUTS AND CHARGE
+* As in the convert bench: held<k> late in the ADC's window, the charge meter around each transfer.
+let half = vecmax(v(vddd)) / 2
+meas tran held0 find v(adc) when v(rst_ph)=$&half fall=2
+meas tran held1 find v(adc) when v(rst_ph)=$&half fall=3
+meas tran held2 find v(adc) when v(rst_ph)=$&half fall=4
+meas tran held3 find v(adc) when v(rst_ph)=$&half fall=5
+meas tran held4 find v(adc) when v(rst_ph)=$&half fall=6
+meas tran held5 find v(adc) when v(rst_ph)=$&half fall=7
+meas tran held6 find v(adc) when v(rst_ph)=$&half fall=8
+meas tran held7 find v(adc) when v(rst_ph)=$&half fall=9
+meas tran held8 find v(adc) when v(rst_ph)=$&half fall=10
+meas tran held9 find v(adc) when v(rst_ph)=$&half fall=11
+meas tran held10 find v(adc) when v(rst_ph)=$&half fall=12
+meas tran held11 find v(adc) when v(rst_ph)=$&half fall=13
+meas tran qa0 find v(qmeter) when v(rst_ph)=$&half fall=1
+meas tran qa1 find v(qmeter) when v(rst_ph)=$&half fall=2
+meas tran qa2 find v(qmeter) when v(rst_ph)=$&half fall=3
+meas tran qa3 find v(qmeter) when v(rst_ph)=$&half fall=4
+meas tran qa4 find v(qmeter) when v(rst_ph)=$&half fall=5
+meas tran qa5 find v(qmeter) when v(rst_ph)=$&half fall=6
+meas tran qa6 find v(qmeter) when v(rst_ph)=$&half fall=7
+meas tran qa7 find v(qmeter) when v(rst_ph)=$&half fall=8
+meas tran qa8 find v(qmeter) when v(rst_ph)=$&half fall=9
+meas tran qa9 find v(qmeter) when v(rst_ph)=$&half fall=10
+meas tran qa10 find v(qmeter) when v(rst_ph)=$&half fall=11
+meas tran qa11 find v(qmeter) when v(rst_ph)=$&half fall=12
+meas tran qb0 find v(qmeter) when v(hold_ph)=$&half rise=1
+meas tran qb1 find v(qmeter) when v(hold_ph)=$&half rise=2
+meas tran qb2 find v(qmeter) when v(hold_ph)=$&half rise=3
+meas tran qb3 find v(qmeter) when v(hold_ph)=$&half rise=4
+meas tran qb4 find v(qmeter) when v(hold_ph)=$&half rise=5
+meas tran qb5 find v(qmeter) when v(hold_ph)=$&half rise=6
+meas tran qb6 find v(qmeter) when v(hold_ph)=$&half rise=7
+meas tran qb7 find v(qmeter) when v(hold_ph)=$&half rise=8
+meas tran qb8 find v(qmeter) when v(hold_ph)=$&half rise=9
+meas tran qb9 find v(qmeter) when v(hold_ph)=$&half rise=10
+meas tran qb10 find v(qmeter) when v(hold_ph)=$&half rise=11
+meas tran qb11 find v(qmeter) when v(hold_ph)=$&half rise=12
+meas tran meter_current avg i(vmeter_sum) from=120n to=280n
+meas tran meter_low find v(meter_out) at=120n
+meas tran meter_high find v(meter_out) at=280n
+let meter_slope = (meter_high - meter_low) / 160n
+print meter_slope
+quit
+.endc
 .end

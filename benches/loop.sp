@@ -10,11 +10,11 @@ rvref vref_src vref 1k
 * COLUMN
 * The blocks of colamp with the loop opened at the OTA output by the probe below.
 xbias vdda 0 vbp bias
-xota vdda 0 vref sum out_ota vbp x cz ota
-xnuller vdda 0 vbp x cz nuller
-xfeedback vdda 0 sum out bl rst rstb hold holdb feedback
-xshift_rst vdda vddd 0 rst_ph rst rstb levelshift
-xshift_hold vdda vddd 0 hold_ph hold holdb levelshift
+xota vdda 0 vref sum out_ota vbp x cz vbp6 ota
+xnuller vdda 0 vbp vbp6 x cz out nuller
+xfeedback vdda 0 sum out bl rst rstb hold holdb vhi_rst vhi_hold feedback
+xshift_rst vdda vddd 0 rst_ph rst rstb vhi_rst levelshift
+xshift_hold vdda vddd 0 hold_ph hold holdb vhi_hold levelshift
 vrst_ph rst_ph 0 {closed*vddd}
 vhold_ph hold_ph 0 0
 
@@ -22,18 +22,19 @@ vhold_ph hold_ph 0 0
 xw_sum sum 0 cparasitic c=12f
 xw_bl bl 0 cparasitic c=8f
 xw_out out 0 cparasitic c=15f
-xw_x x 0 cparasitic c=5f
-xw_cz cz 0 cparasitic c=3f
 xw_vbp vbp 0 cparasitic c=10f
 
 * BITLINE AND ADC
+* The ADC switch is closed in integrate and open in reset.
 cbl bl 0 100f
-rsw out adc 300
+rsw out adc {300 + closed*1e12}
 cadc adc 0 1p
 
 * OUTPUT LEVEL
-* A DC source behind a huge inductor across Cf holds out at level (plus the offset) and is open above a few Hz.
-lset sum set 1e6
+* A DC source behind a huge inductor across Cf holds out at level (plus the offset). With the summing
+* node's 0.2 pF the inductor resonates near 0.01 Hz, far below the sweep. The sweep starts at 1 kHz,
+* above the pole that switch leakage at 100 C puts on the summing node.
+lset sum set 1e15
 vset out set {level-0.3}
 
 * PROBE
@@ -43,12 +44,15 @@ iinj 0 out_ota dc 0 ac {iinj_ac}
 
 * A constant-gm bias has a zero-current solution and the shifters are latches, so the operating point
 * starts near the working one.
-.nodeset v(vbp)={vdd-1.1} v(x)=0.8 v(cz)=0.8 v(sum)=0.3 v(bl)=0.3 v(set)=0.3 v(out)={level} v(out_ota)={level}
+.nodeset v(vbp)={vdd-1.05} v(x)=0.8 v(cz)=0.8 v(sum)=0.3 v(bl)=0.3 v(set)=0.3 v(out)={level} v(out_ota)={level}
+.nodeset v(xota.tail)=1.2 v(xota.mir)=0.8 v(xota.vcas)=1.25 v(xota.local)=0.8 v(xota.vbpc)={vdd-2.1}
+.nodeset v(vbp6)={vdd-1.05} v(xota.drain6)={vdd-1.05} v(xnuller.gate)=1.75 v(xnuller.top)=0.8
+.nodeset v(xnuller.d13)={min(level,0.65)} v(xnuller.shift)={level+0.9} v(xnuller.n17)={level+0.95} v(xota.s3)=0.25 v(xota.s4)=0.25
 .nodeset v(rst)={closed*(vdd-0.8)} v(rstb)={(1-closed)*(vdd-0.8)} v(hold)=0 v(holdb)={vdd-0.8}
-.nodeset v(xshift_rst.vhi)={vdd-0.8} v(xshift_rst.q)={closed*(vdd-0.8)} v(xshift_rst.qb)={(1-closed)*(vdd-0.8)}
+.nodeset v(vhi_rst)={vdd-0.8} v(xshift_rst.q)={closed*(vdd-0.8)} v(xshift_rst.qb)={(1-closed)*(vdd-0.8)}
 .nodeset v(xshift_rst.qi)={(1-closed)*(vdd-0.8)} v(xshift_rst.qbi)={closed*(vdd-0.8)}
-.nodeset v(xshift_hold.vhi)={vdd-0.8} v(xshift_hold.q)=0 v(xshift_hold.qb)={vdd-0.8}
-.nodeset v(xshift_hold.qi)={vdd-0.8} v(xshift_hold.qbi)=0 v(xfeedback.nw)={vdd-0.8} v(xfeedback.nwh)={vdd-0.8}
+.nodeset v(vhi_hold)={vdd-0.8} v(xshift_hold.q)=0 v(xshift_hold.qb)={vdd-0.8}
+.nodeset v(xshift_hold.qi)={vdd-0.8} v(xshift_hold.qbi)=0
 
 .save v(out) v(out_ota) i(vinj) i(vvdda)
 
@@ -69,22 +73,10 @@ foreach mode 0 0.3 0.6 0.9
   op
   let supply_ua = -i(vvdda) * 1e6
   let out_v = v(out)
-  let gm7 = @n.xota.xm7.nsg13_hv_nmos[gm]
-  let rc = 1 / @n.xnuller.xm16.nsg13_hv_nmos[gds]
-  let cc = @c.xota.xcc.c1[capacitance] + @n.xota.xm7.nsg13_hv_nmos[cgdol] - @n.xota.xm7.nsg13_hv_nmos[cgd]
-  let cx = @n.xota.xm7.nsg13_hv_nmos[cgg] + @n.xota.xm7.nsg13_hv_nmos[cgd] + @n.xota.xm7.nsg13_hv_nmos[cgsol]
-  let cx = cx + @n.xota.xm2.nsg13_hv_pmos[cjd] + @n.xota.xm2.nsg13_hv_pmos[cgdol]
-  let cx = cx + @n.xota.xm4.nsg13_hv_nmos[cjd] + @n.xota.xm4.nsg13_hv_nmos[cgdol]
-  let cx = cx + @n.xnuller.xm16.nsg13_hv_nmos[cjs] + @n.xnuller.xm16.nsg13_hv_nmos[cgsol] - @n.xnuller.xm16.nsg13_hv_nmos[cgs] + 5f
-  * ADC 1 pF, out wire, Cf in series with the bitline and sum side, then the output drains
-  let cl = 1p + 15f + 100f * 120f / 220f
-  let cl = cl + @n.xota.xm6.nsg13_hv_pmos[cjd] + @n.xota.xm6.nsg13_hv_pmos[cgdol] + @n.xota.xm7.nsg13_hv_nmos[cjd]
-  let zero = 1 / (2 * pi * cc * (rc - 1 / gm7)) / 1e6
-  let pole = gm7 * cc / (cx * cc + cx * cl + cc * cl) / (2 * pi) / 1e6
   set operating = $curplot
 
   * VOLTAGE INJECTION
-  ac dec 40 1 10g
+  ac dec 40 1k 10g
   let tv = -v(out_ota) / v(out)
   set injected = $curplot
 
@@ -92,7 +84,7 @@ foreach mode 0 0.3 0.6 0.9
   alterparam vinj_ac=0
   alterparam iinj_ac=1
   reset
-  ac dec 40 1 10g
+  ac dec 40 1k 10g
   let into_load = -i(vinj)
   let ti = (1 - into_load) / into_load
   let tv = {$injected}.tv
@@ -104,9 +96,7 @@ foreach mode 0 0.3 0.6 0.9
   else
     let out_v = {$operating}.out_v
     let supply_ua = {$operating}.supply_ua
-    let zero_mhz = {$operating}.zero
-    let p2_mhz = {$operating}.pole
-    print out_v zero_mhz p2_mhz supply_ua
+    print out_v supply_ua
   end
 end
 quit

@@ -5,9 +5,12 @@ import re
 import sys
 from pathlib import Path
 
+import numpy
+
 FULL_SCALE = 0.6   # volts, 0 to 60 fC on 100 fF
-VREF = 0.3
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LOWEST_CROSSOVER = 1e6     # Hz; the loop benches' DC paths resonate far below this
+FORWARD_LIMIT = 0.3        # volts of forward bias on a junction
 
 
 class MeasureError(Exception):
@@ -69,6 +72,32 @@ def read_complex(path, count):
             for values in read_numbers(path, 3 * count, "frequency response")]
 
 
+def read_raw(path):
+    """(names, values) of an ngspice binary rawfile of a transient: values has one row a point, time first."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not an ngspice binary rawfile")
+    header = data[:marker].decode(errors="replace")
+    fields = dict(re.findall(r"(?m)^([A-Za-z. ]+):[ \t]*(.*)$", header))
+    if fields.get("Flags", "").split()[:1] != ["real"]:
+        raise MeasureError(f"{path}: only a real (transient) rawfile is read, not '{fields.get('Flags')}'")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: the header gives no variable or point count") from None
+    names = re.findall(r"(?m)^[ \t]+\d+[ \t]+(\S+)[ \t]+\S+", header.split("\nVariables:", 1)[-1])
+    if len(names) != count or names[:1] != ["time"]:
+        raise MeasureError(f"{path}: {len(names)} variables listed against {count}, or the first is not time")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points or points < 10:
+        raise MeasureError(f"{path}: {len(body)} bytes of values for {points} points of {count} variables")
+    values = numpy.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not numpy.all(numpy.isfinite(values)) or numpy.any(numpy.diff(values[:, 0]) <= 0):
+        raise MeasureError(f"{path}: values are not finite, or time does not increase")
+    return [name.lower() for name in names], values
+
+
 # FEEDBACK CAPACITANCE
 
 def feedback_capacitance(current, slope):
@@ -79,6 +108,14 @@ def feedback_capacitance(current, slope):
     if not 20e-15 < farads < 1e-12:
         raise MeasureError(f"Cf of {farads * 1e15:.4g} fF is outside any plausible value; check the meter's sign and ramp")
     return farads
+
+
+def metered_charges(found, count, farads=1e-12):
+    """Charge delivered in each conversion: the charge meter's reading after it, less the reading before it."""
+    charges = [(found[f"qb{k}"] - found[f"qa{k}"]) * farads for k in range(count)]
+    if any(charge < -1e-15 for charge in charges):
+        raise MeasureError("the charge meter runs backwards; check the sense source's sign")
+    return charges
 
 
 # CONVERSION
@@ -118,15 +155,25 @@ def gain_error(charges, values, farads):
 
 # SETTLING
 
-def settling_time(rows, start, end, band=1e-3, tail=5e-9):
-    """Time from start until the waveform stays within band (of the step) of its value over the last tail before end."""
+def settled_value(rows, end, tail=5e-9):
+    """Mean of the waveform over the last tail before end."""
+    final = [values[0] for time, values in rows if end - tail <= time <= end]
+    if len(final) < 2:
+        raise MeasureError(f"the waveform does not cover {end - tail:g} to {end:g} s")
+    return sum(final) / len(final)
+
+
+def settling_time(rows, start, end, band=1e-3, tail=5e-9, zero=None):
+    """Time from start until the waveform stays within band (of the step) of its value over the last tail before end.
+
+    The step runs from zero, the output's level with no charge, or else from the value at start.
+    """
     inside = [(time, values[0]) for time, values in rows if start <= time <= end]
     before = [values[0] for time, values in rows if time <= start]
-    final = [value for time, value in inside if time >= end - tail]
-    if not before or len(final) < 2 or len(inside) < 10:
+    if not before or len(inside) < 10:
         raise MeasureError(f"the waveform does not cover {start:g} to {end:g} s")
-    settled = sum(final) / len(final)
-    step = settled - before[-1]
+    settled = settled_value(rows, end, tail)
+    step = settled - (before[-1] if zero is None else zero)
     if abs(step) < 1e-3:
         raise MeasureError(f"the step is only {step * 1e3:.3g} mV")
     limit = abs(step) * band
@@ -142,6 +189,15 @@ def settling_time(rows, start, end, band=1e-3, tail=5e-9):
     return crossing - start, step
 
 
+def largest_error_after(rows, start, end, delay, step, tail=5e-9):
+    """Largest distance from the settled value, in % of step, from start + delay to end."""
+    late = [values[0] for time, values in rows if start + delay <= time <= end]
+    if len(late) < 2 or abs(step) < 1e-3:
+        raise MeasureError(f"the waveform does not cover {start + delay:g} to {end:g} s, or the step is too small")
+    settled = settled_value(rows, end, tail)
+    return max(abs(value - settled) for value in late) / abs(step) * 100
+
+
 # LOOP GAIN
 
 def middlebrook(voltage_ratio, current_ratio):
@@ -149,20 +205,24 @@ def middlebrook(voltage_ratio, current_ratio):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def loop_margins(rows):
+def loop_margins(rows, lowest=LOWEST_CROSSOVER):
     """(low-frequency gain in dB, crossover in Hz, phase margin in degrees) of a loop gain T, positive at DC.
 
-    rows hold (frequency, T). The crossover is the first fall of |T| through 1, interpolated on log frequency.
-    The margin is 180 degrees plus the phase of T there, taken between -180 and 180 degrees, so a resonance of
-    the testbench's DC path far below the crossover cannot add a turn.
+    rows hold (frequency, T). The crossover is the first fall of |T| through 1 above lowest, interpolated on
+    log frequency; what T does below lowest (a resonance of the testbench's DC path) is never taken for it,
+    but T must exceed 1 where the search starts. The margin is 180 degrees plus the phase of T there, taken
+    between -180 and 180 degrees.
     """
     first = rows[0][1]
     if abs(first) <= 1:
         raise MeasureError(f"the loop gain at {rows[0][0]:g} Hz is {abs(first):.3g}, so there is no loop to judge")
     if abs(math.degrees(math.atan2(first.imag, first.real))) > 45:
         raise MeasureError("the loop gain is not positive at low frequency; the loop is not negative feedback")
-    for at in range(1, len(rows)):
-        (low_frequency, low), (high_frequency, high) = rows[at - 1], rows[at]
+    above = [row for row in rows if row[0] >= lowest]
+    if not above or abs(above[0][1]) <= 1:
+        raise MeasureError(f"the loop gain is at most 1 at {lowest:g} Hz, where the crossover search starts")
+    for at in range(1, len(above)):
+        (low_frequency, low), (high_frequency, high) = above[at - 1], above[at]
         if abs(low) >= 1 > abs(high):
             share = math.log(abs(low)) / (math.log(abs(low)) - math.log(abs(high)))
             frequency = math.exp(math.log(low_frequency) + share * (math.log(high_frequency) - math.log(low_frequency)))
@@ -173,7 +233,18 @@ def loop_margins(rows):
     raise MeasureError("the loop gain never falls through 1")
 
 
-# DEVICE VOLTAGE
+def spread_pct(values):
+    """Half the range of values, in percent of their mean: the plus-or-minus band they span."""
+    if len(values) < 2 or min(values) <= 0:
+        raise MeasureError("a spread needs two or more positive values")
+    return (max(values) - min(values)) / 2 / (sum(values) / len(values)) * 100
+
+
+# NETLISTS
+
+MOS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+RATED = MOS.keys() | {"cap_cmim", "rppd"}    # devices whose terminals are judged; wire loads are not
+
 
 def spice_words(line):
     """The words of a SPICE line, less an end-of-line comment (; or $)."""
@@ -181,7 +252,7 @@ def spice_words(line):
 
 
 def subcircuits(text):
-    """{name: (ports, [(device, [nodes])])} of the .subckt blocks in a SPICE text."""
+    """{name: (ports, [(instance, [nodes], model)])} of the .subckt blocks in a SPICE text."""
     found, current = {}, None
     for line in text.splitlines():
         words = spice_words(line)
@@ -194,55 +265,72 @@ def subcircuits(text):
             current = None
         elif current and words[0][0].lower() in "xmcr":
             size = next((at for at, word in enumerate(words) if "=" in word), len(words))
-            found[current][1].append((words[0].lower(), [word.lower() for word in words[1:size - 1]]))
+            found[current][1].append((words[0].lower(), [word.lower() for word in words[1:size - 1]], words[size - 1].lower()))
     return found
 
 
-def instance_devices(deck_text, cells):
-    """[(device path, [node names as ngspice saves them])] for every device of the deck's instances of cells."""
+def flatten(instance, outer, cell, cells, prefix=""):
+    """[(device path, model, [nodes as ngspice names them])] of the leaf devices below one instance of cell."""
+    ports, inside = cells[cell]
+    if len(ports) != len(outer):
+        raise MeasureError(f"{prefix}{instance} connects {len(outer)} nodes to the {len(ports)} ports of {cell}")
+    path = f"{prefix}{instance}"
+    mapping = dict(zip(ports, outer))
     devices = []
-    for line in deck_text.splitlines():
-        words = spice_words(line)
-        if len(words) < 3 or words[0][0].lower() != "x" or words[-1].lower() not in cells:
-            continue
-        instance, outer = words[0].lower(), [word.lower() for word in words[1:-1]]
-        ports, inside = cells[words[-1].lower()]
-        if len(ports) != len(outer):
-            raise MeasureError(f"{instance} connects {len(outer)} nodes to {len(ports)} ports")
-        mapping = dict(zip(ports, outer))
-        for device, nodes in inside:
-            devices.append((f"{instance}.{device}", [mapping.get(node, f"{instance}.{node}") for node in nodes]))
-    if not devices:
-        raise MeasureError("the deck holds no instance of the given cells")
+    for name, nodes, model in inside:
+        named = [mapping.get(node, node if node == "0" else f"{path}.{node}") for node in nodes]
+        if model in cells:
+            devices += flatten(name, named, model, cells, f"{path}.")
+        elif model in RATED:
+            devices.append((f"{path}.{name}", model, named))
     return devices
 
 
-def saved_columns(deck_text, file_name):
-    """Node names, in order, of the deck's wrdata line that writes file_name."""
+def deck_devices(deck_text, instance, cells):
+    """The rated devices below one instance of a project cell in a deck."""
     for line in deck_text.splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == "wrdata" and words[1] == file_name:
-            names = []
-            for word in words[2:]:
-                if not (word.lower().startswith("v(") and word.endswith(")")):
-                    raise MeasureError(f"wrdata {file_name} writes {word}, not a node voltage")
-                names.append(word[2:-1].lower())
-            return names
-    raise MeasureError(f"the deck writes no {file_name}")
+        words = spice_words(line)
+        if len(words) > 2 and words[0].lower() == instance and words[-1].lower() in cells:
+            return flatten(instance, [word.lower() for word in words[1:-1]], words[-1].lower(), cells)
+    raise MeasureError(f"the deck holds no instance {instance} of the given cells")
 
 
-def device_stress(rows, columns, devices):
-    """(volts, device): the largest voltage between any two terminals of any device over the waveform."""
-    index = {name: at for at, name in enumerate(columns)}
-    worst = (-1.0, "")
-    for device, nodes in devices:
-        missing = [node for node in nodes if node not in ("0", "gnd") and node not in index]
-        if missing:
-            raise MeasureError(f"{device}: node {missing[0]} is not in the waveform file")
-        for _, values in rows:
-            levels = [0.0 if node in ("0", "gnd") else values[index[node]] for node in nodes]
-            worst = max(worst, (max(levels) - min(levels), device))
-    return worst
+def save_lines(devices):
+    """ngspice .save lines for every node of the devices but ground."""
+    nodes = sorted({node for _, _, named in devices for node in named if node not in ("0", "gnd")})
+    return [".save " + " ".join(f"v({node})" for node in nodes[at:at + 6]) for at in range(0, len(nodes), 6)]
+
+
+# DEVICE VOLTAGE
+
+def node_waveforms(names, values, devices):
+    index = {name[2:-1] if name.startswith("v(") else name: at for at, name in enumerate(names)}
+    waves = {"0": numpy.zeros(len(values)), "gnd": numpy.zeros(len(values))}
+    for _, _, nodes in devices:
+        for node in nodes:
+            if node not in waves:
+                if node not in index:
+                    raise MeasureError(f"node {node} is not in the rawfile")
+                waves[node] = values[:, index[node]]
+    return waves
+
+
+def device_stress(names, values, devices):
+    """((volts, device), (forward volts, device)): the largest voltage between two terminals of any device, and
+    the largest forward bias of a MOS source, drain or n-well junction (terminal order d g s b)."""
+    waves = node_waveforms(names, values, devices)
+    stress, forward = (-1.0, ""), (-math.inf, "")
+    for path, model, nodes in devices:
+        levels = numpy.array([waves[node] for node in nodes])
+        stress = max(stress, (float(numpy.max(levels.max(axis=0) - levels.min(axis=0))), path))
+        if model in MOS:
+            drain, _, source, bulk = levels
+            if MOS[model] == "n":
+                bias = numpy.maximum(bulk - drain, bulk - source)
+            else:
+                bias = numpy.maximum.reduce([drain - bulk, source - bulk, -bulk])
+            forward = max(forward, (float(numpy.max(bias)), path))
+    return stress, forward
 
 
 # START-UP
@@ -268,27 +356,31 @@ def startup_time(rows, band=0.01, least=1e-6):
 
 # BENCH REPORTS
 
+CONVERSIONS = 8    # 0, 15, 30, 45, 60, 0, 100 and 0 fC
+
+
 def report_convert(folder, volts):
-    names = [f"held{k}" for k in range(6)] + [f"charge{k}" for k in range(6)] + ["supply_current", "meter_current", "meter_slope"]
-    found = read_values((folder / "run.log").read_text(errors="replace"), names)
+    names = [f"{kind}{k}" for kind in ("held", "reset", "qa", "qb") for k in range(CONVERSIONS)]
+    found = read_values((folder / "run.log").read_text(errors="replace"), names + ["supply_current", "meter_current", "meter_slope"])
     farads = feedback_capacitance(found["meter_current"], found["meter_slope"])
-    held = [found[f"held{k}"] for k in range(6)]
-    charges = [found[f"charge{k}"] for k in range(6)]
+    held = [found[f"held{k}"] for k in range(CONVERSIONS)]
+    charges = metered_charges(found, CONVERSIONS)
     lines = [f"cf_ff = {farads * 1e15:.6g}"]
     lines += [f"charge_fc = {charge * 1e15:.6g}" for charge in charges]
-    lines += [f"error_pct = {error:.6g}" for error in conversion_errors(held, charges, farads)]
-    lines += [f"zero_offset_mv = {(held[0] - VREF) * 1e3:.6g}", f"power_mw = {power_mw(found['supply_current'], volts):.6g}"]
+    lines += [f"error_pct = {error:.6g}" for error in conversion_errors(held[:6], charges[:6], farads)]
+    lines += [f"overload_pct = {conversion_errors([held[0], held[7]], [charges[0], charges[7]], farads)[0]:.6g}"]
+    lines += [f"injection_mv = {(held[0] - found['reset0']) * 1e3:.6g}", f"power_mw = {power_mw(found['supply_current'], volts):.6g}"]
     lines += [f"* conversion {k}: {charge * 1e15:7.3f} fC, held {value:.5f} V, expected {held[0] + (charge - charges[0]) / farads:.5f} V"
               for k, (value, charge) in enumerate(zip(held, charges))]
     return lines
 
 
 def report_gain(folder, count):
-    names = [f"held{k}" for k in range(count)] + [f"charge{k}" for k in range(count)] + ["meter_current", "meter_slope"]
+    names = [f"{kind}{k}" for kind in ("held", "qa", "qb") for k in range(count)] + ["meter_current", "meter_slope"]
     found = read_values((folder / "run.log").read_text(errors="replace"), names)
     farads = feedback_capacitance(found["meter_current"], found["meter_slope"])
     held = [found[f"held{k}"] for k in range(count)]
-    charges = [found[f"charge{k}"] for k in range(count)]
+    charges = metered_charges(found, count)
     half = count // 2
     lines = [f"cf_ff = {farads * 1e15:.6g}", f"lowest_output_v = {min(held):.6g}", f"highest_output_v = {max(held):.6g}"]
     for part in (slice(0, half), slice(half, count)):
@@ -297,63 +389,88 @@ def report_gain(folder, count):
 
 
 def report_settle(folder):
-    found = read_values((folder / "run.log").read_text(errors="replace"), ["transfer_start", "integrate_end"])
+    found = read_values((folder / "run.log").read_text(errors="replace"), ["zero_end", "transfer_start", "integrate_end"])
     rows = read_columns(folder / "settle.txt", 1)
-    seconds, step = settling_time(rows, found["transfer_start"], found["integrate_end"])
-    return [f"settling_ns = {seconds * 1e9:.6g}", f"step_mv = {step * 1e3:.6g}"]
+    zero = settled_value(rows, found["zero_end"])
+    seconds, step = settling_time(rows, found["transfer_start"], found["integrate_end"], zero=zero)
+    tail = largest_error_after(rows, found["transfer_start"], found["integrate_end"], 15e-9, step)
+    return [f"settling_ns = {seconds * 1e9:.6g}", f"step_mv = {step * 1e3:.6g}", f"tail_pct = {tail:.6g}"]
 
 
 def report_startup(folder):
     lines = []
     for ramp in ("fast", "slow"):
         seconds, current = startup_time(read_columns(folder / f"startup_{ramp}.txt", 2))
-        lines += [f"startup_us = {seconds * 1e6:.6g}", f"tail_ua = {current * 1e6:.6g}"]
+        lines += [f"startup_us = {seconds * 1e6:.6g}", f"supply_ua = {current * 1e6:.6g}"]
     return lines
 
 
-def report_stress(folder, deck, cell_files):
+def read_cells(paths):
     cells = {}
-    for path in cell_files:
+    for path in paths:
         cells |= subcircuits(Path(path).read_text())
-    deck_text = Path(deck).read_text()
-    columns = saved_columns(deck_text, "stress.txt")
-    rows = read_columns(folder / "stress.txt", len(columns))
-    volts, device = device_stress(rows, columns, instance_devices(deck_text, cells))
-    return [f"stress_v = {volts:.6g}", f"* largest on {device}"]
+    return cells
+
+
+def report_stress(folder, deck, instance, cell_files):
+    names, values = read_raw(folder / "stress.raw")
+    devices = deck_devices(Path(deck).read_text(), instance, read_cells(cell_files))
+    (volts, device), (forward, junction) = device_stress(names, values, devices)
+    return [f"stress_v = {volts:.6g}", f"* largest on {device}", f"forward_v = {forward:.6g}", f"* most forward on {junction}"]
+
+
+LEVELS = ("0.3", "0.6", "0.9")
+
+
+def level_name(name, level):
+    """The log name of a figure at one output level, such as rc_gm7_v03 at 0.3 V."""
+    return f"{name}_v{level.replace('.', '')}"
 
 
 def report_loop(folder):
-    lines = []
-    for level in ("0", "0.3", "0.6", "0.9"):
+    margins, lines = {}, []
+    for level in ("0",) + LEVELS:
         rows = [(frequency, middlebrook(*ratios)) for frequency, ratios in read_complex(folder / f"loop_{level}", 2)]
         gain_db, crossover, margin = loop_margins(rows)
         if level == "0":
             lines += [f"pm_reset_deg = {margin:.6g}", f"ugf_reset_mhz = {crossover / 1e6:.6g}"]
         else:
-            # The bench closes unity feedback at DC, so the low-frequency loop gain is the OTA's own gain.
-            lines += [f"phase_margin_deg = {margin:.6g}", f"ugf_mhz = {crossover / 1e6:.6g}", f"dc_gain_db = {gain_db:.6g}"]
-    return lines
+            margins[level] = margin
+            lines += [f"{level_name('pm', level)}_deg = {margin:.6g}", f"ugf_mhz = {crossover / 1e6:.6g}", f"loop_gain_db = {gain_db:.6g}"]
+    return lines + [f"phase_margin_deg = {min(margins.values()):.6g}"]
+
+
+def report_operating(folder):
+    found = read_values((folder / "run.log").read_text(errors="replace"), [level_name(name, level) for name in ("rc_gm7", "m1_margin") for level in LEVELS])
+    products = [found[level_name("rc_gm7", level)] for level in LEVELS]
+    lines = [f"rc_gm7 = {product:.6g}" for product in products] + [f"rc_gm7_spread_pct = {spread_pct(products):.6g}"]
+    return lines + [f"m1_margin_mv = {min(found[level_name('m1_margin', level)] for level in LEVELS) * 1e3:.6g}"]
+
+
+COMMANDS = {
+    "convert": lambda folder, rest: report_convert(folder, float(os.environ["SIGNOFF_VDD"])) + report_stress(folder, rest[0], rest[1], rest[2:]),
+    "gain": lambda folder, rest: report_gain(folder, 12),
+    "settle": lambda folder, rest: report_settle(folder),
+    "loop": lambda folder, rest: report_loop(folder),
+    "operating": lambda folder, rest: report_operating(folder),
+    "startup": lambda folder, rest: report_startup(folder),
+}
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("convert", "gain", "settle", "startup", "loop", "stress") or (argv[1] == "stress") != (len(argv) > 3):
-        print("usage: measure.py convert|gain|settle|startup|loop|stress DECK CELL... (in a signoff run folder named by SIGNOFF_DIR)",
-              file=sys.stderr)
+    if len(argv) >= 5 and argv[1] == "save-lines":
+        try:
+            print("\n".join(save_lines(deck_devices(Path(argv[2]).read_text(), argv[3].lower(), read_cells(argv[4:])))))
+        except (MeasureError, OSError) as error:
+            print(f"measure.py save-lines: error: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) < 2 or argv[1] not in COMMANDS or (argv[1] == "convert") != (len(argv) > 4):
+        print("usage: measure.py convert DECK INSTANCE CELL...|gain|settle|startup|loop|operating (in a signoff run folder named by SIGNOFF_DIR)\n"
+              "       measure.py save-lines DECK INSTANCE CELL...", file=sys.stderr)
         return 2
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        if argv[1] == "convert":
-            lines = report_convert(folder, float(os.environ["SIGNOFF_VDD"]))
-        elif argv[1] == "gain":
-            lines = report_gain(folder, 12)
-        elif argv[1] == "settle":
-            lines = report_settle(folder)
-        elif argv[1] == "loop":
-            lines = report_loop(folder)
-        elif argv[1] == "stress":
-            lines = report_stress(folder, argv[2], argv[3:])
-        else:
-            lines = report_startup(folder)
+        lines = COMMANDS[argv[1]](Path(os.environ["SIGNOFF_DIR"]), argv[2:])
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"measure.py {argv[1]}: error: {error}", file=sys.stderr)
         return 1

@@ -7,11 +7,9 @@ rvref vref_src vref 1k
 
 * AMPLIFIER
 xbias vdda 0 vbp bias
-xota vdda 0 vref out out vbp x cz ota
-xnuller vdda 0 vbp x cz nuller
+xota vdda 0 vref out out vbp x cz vbp6 ota
+xnuller vdda 0 vbp vbp6 x cz out nuller
 xw_vbp vbp 0 cparasitic c=10f
-xw_x x 0 cparasitic c=5f
-xw_cz cz 0 cparasitic c=3f
 
 * ADC LOAD
 rsw out adc 300

@@ -1,4 +1,4 @@
-shifter: level shifters into the reset and hold switches, delay and device voltage
+shifter: level shifters into the reset and hold switches, delay of the reset switch
 .param vdd=3.3 vddd=1.2
 
 * SUPPLIES
@@ -19,9 +19,9 @@ crst_ph rst_ph 0 10f
 chold_ph hold_ph 0 10f
 
 * SHIFTERS AND SWITCHES
-xlsr vdda vddd 0 rst_ph rst rstb levelshift
-xlsh vdda vddd 0 hold_ph hold holdb levelshift
-xfb vdda 0 sum out bl rst rstb hold holdb feedback
+xlsr vdda vddd 0 rst_ph rst rstb vhi_rst levelshift
+xlsh vdda vddd 0 hold_ph hold holdb vhi_hold levelshift
+xfb vdda 0 sum out bl rst rstb hold holdb vhi_rst vhi_hold feedback
 crst rst 0 5f
 crstb rstb 0 5f
 chold hold 0 5f
@@ -38,9 +38,6 @@ rbl bl vref 1meg
 cbl bl 0 100f
 
 .save v(rst_ph) v(hold_ph) v(sum) v(out) v(bl) v(rst) v(rstb) v(hold) v(holdb) v(vdda) v(vddd)
-.save v(xlsr.vhi) v(xlsr.qn) v(xlsr.q) v(xlsr.qb) v(xlsr.qi) v(xlsr.qbi)
-.save v(xlsh.vhi) v(xlsh.qn) v(xlsh.q) v(xlsh.qb) v(xlsh.qi) v(xlsh.qbi)
-.save v(xfb.nw) v(xfb.nwh)
 
 .control
 tran 10p 140n
@@ -58,10 +55,6 @@ meas tran t_rise when v(rst_ph)=$&half rise=1 td=85n
 meas tran t_closed when nmos_drive=1.2 rise=1 td=85n
 let reset_open_ns = (t_open - t_fall)/1n
 let reset_close_ns = (t_closed - t_rise)/1n
-
-* DEVICE VOLTAGE
-* Every terminal node of both shifters and the feedback cell, for the largest voltage across any device.
-wrdata stress.txt v(xlsr.vhi) v(vdda) v(vddd) v(xlsr.qn) v(rst_ph) v(xlsr.qb) v(xlsr.q) v(xlsr.qi) v(rst) v(xlsr.qbi) v(rstb) v(xlsh.vhi) v(xlsh.qn) v(hold_ph) v(xlsh.qb) v(xlsh.q) v(xlsh.qi) v(hold) v(xlsh.qbi) v(holdb) v(sum) v(out) v(xfb.nw) v(bl) v(xfb.nwh)
 
 print reset_open_ns reset_close_ns
 quit

@@ -1,39 +1,39 @@
-bias start-up from a supply ramp of 10 ns and of 10 us
+bias start-up with the OTA and nuller as its loads, from supply ramps of 10 ns and 10 us
 .param vdd=3.3 vddd=1.2
 
-* SUPPLIES
+* SUPPLIES AND REFERENCE
 vfast vdd_fast 0 pwl(0 0 10n {vdd})
 vslow vdd_slow 0 pwl(0 0 10u {vdd})
+vvref vref_src 0 0.3
+rvref vref_src vref 1k
 
 * FAST RAMP
+* The amplifier runs in unity gain at vref into the ADC load, so the supply current settles only once
+* the bias, the local output-stage stack, the replica and the loop have all started.
 xbias_fast vdd_fast 0 vbp_fast bias
+xota_fast vdd_fast 0 vref out_fast out_fast vbp_fast x_fast cz_fast vbp6_fast ota
+xnuller_fast vdd_fast 0 vbp_fast vbp6_fast x_fast cz_fast out_fast nuller
 xwire_fast vbp_fast 0 cparasitic c=10f
-xtail_fast tail_fast vbp_fast vdd_fast vdd_fast sg13_hv_pmos w=64u l=1u ng=8
-vtail_fast tail_fast tail_load_fast 0
-rtail_fast tail_load_fast 0 10k                                    $ puts the tail drain near 1.6 V at 160 uA
-xlocal_fast local_fast vbp_fast vdd_fast vdd_fast sg13_hv_pmos w=4u l=1u ng=1
-rlocal_fast local_fast 0 100k
-xreplica_fast replica_fast vbp_fast vdd_fast vdd_fast sg13_hv_pmos w=12u l=1u ng=2
-rreplica_fast replica_fast 0 62k
+rsw_fast out_fast adc_fast 300
+cadc_fast adc_fast 0 1p
 
 * SLOW RAMP
 xbias_slow vdd_slow 0 vbp_slow bias
+xota_slow vdd_slow 0 vref out_slow out_slow vbp_slow x_slow cz_slow vbp6_slow ota
+xnuller_slow vdd_slow 0 vbp_slow vbp6_slow x_slow cz_slow out_slow nuller
 xwire_slow vbp_slow 0 cparasitic c=10f
-xtail_slow tail_slow vbp_slow vdd_slow vdd_slow sg13_hv_pmos w=64u l=1u ng=8
-vtail_slow tail_slow tail_load_slow 0
-rtail_slow tail_load_slow 0 10k
-xlocal_slow local_slow vbp_slow vdd_slow vdd_slow sg13_hv_pmos w=4u l=1u ng=1
-rlocal_slow local_slow 0 100k
-xreplica_slow replica_slow vbp_slow vdd_slow vdd_slow sg13_hv_pmos w=12u l=1u ng=2
-rreplica_slow replica_slow 0 62k
+rsw_slow out_slow adc_slow 300
+cadc_slow adc_slow 0 1p
 
-.save vtail_fast#branch vtail_slow#branch v(vdd_fast) v(vdd_slow)
+.save vfast#branch vslow#branch v(vdd_fast) v(vdd_slow)
 .tran 1n 15u 0 2n
 
 .control
 run
-wrdata startup_fast.txt vtail_fast#branch v(vdd_fast)
-wrdata startup_slow.txt vtail_slow#branch v(vdd_slow)
+let current_fast = -vfast#branch
+let current_slow = -vslow#branch
+wrdata startup_fast.txt current_fast v(vdd_fast)
+wrdata startup_slow.txt current_slow v(vdd_slow)
 quit
 .endc
 

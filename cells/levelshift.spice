@@ -1,4 +1,4 @@
-.subckt levelshift vdda vddd vssa in out outb
+.subckt levelshift vdda vddd vssa in out outb vhi
 
 * RAIL ONE VGS BELOW VDDA
 * The shifter runs from vhi, 0.7 to 0.9 V below vdda, so no device sees more than about 3.0 V at
@@ -17,13 +17,16 @@ xmp1 qb q vhi vhi sg13_hv_pmos w=0.5u l=1u ng=1             ; weak and long, so 
 xmp2 q qb vhi vhi sg13_hv_pmos w=0.5u l=1u ng=1             ; matches xmp1
 
 * DRIVERS
+* The falling out edge opens the reset switch. It is slowed to about 1.5 ns on purpose, because the share
+* of the switch charge that reaches sum then changes least between the corners, and the dummy at sum can
+* cancel it within 1 mV at tt, slow and fast. A 2u pull-down left 1.3 mV at the corners.
 xmq1 qi q vssa vssa sg13_hv_nmos w=0.5u l=0.6u ng=1         ; small, light load on the latch
 xmq2 qi q vhi vhi sg13_hv_pmos w=1u l=0.5u ng=1             ; twice xmq1 for hole mobility
-xmout1 out qi vssa vssa sg13_hv_nmos w=2u l=0.6u ng=1       ; sub-ns fall into the switch gates and wiring
-xmout2 out qi vhi vhi sg13_hv_pmos w=4u l=0.5u ng=2         ; twice xmout1 for hole mobility
+xmout1 out qi vssa vssa sg13_hv_nmos w=0.75u l=0.6u ng=1    ; weak on purpose, see the note above
+xmout2 out qi vhi vhi sg13_hv_pmos w=4u l=0.5u ng=2         ; sub-ns rise into the switch gates and wiring
 xmqb1 qbi qb vssa vssa sg13_hv_nmos w=0.5u l=0.6u ng=1      ; same as xmq1
 xmqb2 qbi qb vhi vhi sg13_hv_pmos w=1u l=0.5u ng=1          ; same as xmq2
-xmoutb1 outb qbi vssa vssa sg13_hv_nmos w=2u l=0.6u ng=1    ; same as xmout1
+xmoutb1 outb qbi vssa vssa sg13_hv_nmos w=2u l=0.6u ng=1    ; sub-ns fall into the dummy and PMOS gates
 xmoutb2 outb qbi vhi vhi sg13_hv_pmos w=4u l=0.5u ng=2      ; same as xmout2
 
 .ends levelshift

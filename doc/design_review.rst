@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work against the specification alone, by hand calculation and small
 linear models of the loop. Each finding below names the failing case, how serious it is, what the design
-does about it, and the bench or run that shows it. Later cases on the plan are listed after the first
-round, with their state in this first cut.
+does about it, and the bench or run that shows it. The second round reviewed the first circuit and the
+revised plan.
 
 First round
 -----------
@@ -40,14 +40,13 @@ First round
      - Slow corner, 0 fC after 60 fC. Three reset cycles left 0.3 to 0.65% of full scale behind.
      - high
      - Five reset cycles, and the sequencer waits in reset between conversions.
-     - convert (last conversion is 0 fC after 60 fC), gain (both orders); overload recovery is still to
-       come as a row of its own
+     - convert (0 fC after 60 fC, and 0 fC after 100 fC as the row overload_recovery), gain (both orders)
    * - 5
      - Any corner. An array whose drivers follow int_ph gives its charge back while the hold TG is closed.
      - high
      - The testbench source is a current sink gated for 2 ns after int_ph rises. An array may give charge
        back only after hold_ph has opened the hold TG.
-     - convert (held value taken when the ADC switch opens)
+     - convert (held value read late in the ADC's window)
    * - 6
      - ss, 0 C, vddd 1.08 V, vdda 3.6 V. A level shifter with weak hv pull-downs opens the reset TG late
        or never.
@@ -64,14 +63,18 @@ First round
      - vdda = 3.6 V. Shifter and TG drivers saw the full supply across gate and source, above the 3.3 V
        rating of sg13_hv devices.
      - medium
-     - No device may see more than 3.3 V at vdda = 3.6 V.
-     - shifter at fast (row device_stress)
+     - No device may see more than 3.3 V at vdda = 3.6 V. The shifter and the switch drivers run from a
+       rail about 0.85 V below vdda.
+     - convert over the supply ramp and the conversions, every device of the column (rows device_stress
+       and device_stress_crossing)
 
-Later cases on the plan
------------------------
+Second round
+------------
 
-A second reading of the plan and the specification gave two more cases, worked by hand and then checked
-against the first circuit.
+The first circuit met every binding row on the schematic at the three sign-off corners and eight
+crossings. Its netlists and waveforms were then read as a design review would, cases beyond CI were run,
+and the revised plan was reviewed once more against the specification alone. Rows 9 and 10 came from a
+second reading of the first plan. Each case below names the row or run of this design that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -83,19 +86,107 @@ against the first circuit.
      - Fix
      - Covered by
    * - 9
-     - Settling, phase margin and its spread bind on extracted transistors, but the plan runs settle and
-       loop on schematics in the main configuration and judges each drawn block alone. A slow corner that
-       settles in 28 ns on schematics and in 32 ns with the drawn OTA and nuller would pass.
+     - Settling, phase margin and its spread bind on extracted transistors, but a drawn block alone is
+       judged in its own configuration. A slow corner at 28 ns on schematics and 32 ns with the drawn OTA
+       and nuller together would pass.
      - high
-     - Once the OTA, nuller and bias are drawn, settle and loop run at every corner on colamp with all
-       three extracted netlists together, held to the specification's limits.
-     - not built yet; listed in signoff/pending (extracted_closure)
+     - The drawn blocks' layout keys are in the main configuration, so every whole-column and loop bench
+       runs on colamp with the extracted OTA, nuller and bias together.
+     - settle, loop, convert and gain at every corner on the extracted blocks
    * - 10
-     - Every 1 fC injected at sum moves the held output by 10 mV. The reset and hold switches each shifted
-       the zero-charge output by about 42 mV at tt without compensation, which would push 60 fC above
-       0.9 V, and no row of the plan looked at the absolute level.
+     - Zero charge, any corner. Each switch's channel charge moved the held output by about 42 mV.
      - high
-     - Dummy switches at sum, driven by the complementary phase (0.36 of the reset switch, 0.56 of the hold
-       switch). The held zero-charge output is now within 1.3 mV of vref at every corner.
-     - convert, row zero_offset (±3 mV) at every corner; the remaining shift is to enter the model when it
-       is built
+     - Dummy switches at sum. The held zero-charge output is judged against the output at the end of
+       reset (see 18).
+     - row injection
+   * - 11
+     - vdda 3.6 V, 60 fC. The pair's n-well at vdda put 3.47 to 3.53 V from gate to well on M1 when the
+       charge pulled sum down, and M2 and M6c saw 3.4 to 3.5 V from drain to well, against the kit's 3.3 V.
+       The voltage row covered only shifters and switches.
+     - high
+     - The pair's well is its common source and M6c's well its own source. The voltage row covers every
+       device of the column, wells and bulks included, over the supply ramp and a conversion sequence.
+     - rows device_stress (every corner) and device_stress_crossing (ss, 0 C, 3.6 V)
+   * - 12
+     - Any conversion. The ADC switch opened at the end of hold and closed again with the next reset, so
+       the held sample was isolated for 1 to 5 ns and nothing could lengthen it.
+     - high
+     - adc_track is low through idle and the whole reset, and start held low lengthens the reset.
+     - convert reads the held value at the end of the next reset
+   * - 13
+     - The claim of the design. A fixed rppd nulling resistor at M16's typical value gave a smaller
+       phase-margin spread than M16 over seven corners, and M16 moved 11% over outputs of 0.3 to 0.9 V,
+       because M7's drain-induced shift moved V(x) while the replica stayed put.
+     - high
+     - The replica finger M13 sits at M7's drain voltage through the cascode M15 and the follower M18, up to
+       an output of about 0.65 V. The comparison with a fixed rppd is the make target compare.
+     - row nulling_tracking (RC·gm7 within 3% over the outputs, every corner); make compare
+   * - 14
+     - Every corner. The output step kicked the local cascode-bias line by 17 mV through M6c; its 16 ns
+       recovery left a 0.07 to 0.10% tail on the 0.1% band.
+     - high
+     - A 30 uA local stack of short devices for the output stage, and nothing on vbp whose drain follows
+       the output (doc/failures/ota-settling-tail.md).
+     - row settling_tail (largest error from 15 ns on, 0.03% of the step), settle at every corner and
+       crossing
+   * - 15
+     - A fixed sink drive gave 308 to 469 mV steps over the corners. Charge read by integrating a saved
+       current under-counted a fast edge by 0.6%.
+     - medium
+     - The settle bench sets its drive at each corner from a copy of the sink, and takes the step from a
+       zero-charge conversion. Charge is read by a charge meter.
+     - row settle_step (400 mV within 1%)
+   * - 16
+     - The loop bench printed one margin for each output, so the spread compared best cases. Its DC path
+       resonated near 340 Hz, where the loop gain came within 2 dB of 0 dB.
+     - medium
+     - One phase_margin_deg per corner, the worst output. The DC path resonates near 0.01 Hz, the sweep
+       starts at 1 kHz, and the crossover search refuses anything below 1 MHz.
+     - loop; measurement test with a notch (tests/test_measure.py)
+   * - 17
+     - Reset configuration with the 1 pF ADC load: 46 to 60 deg, under 55 deg at 8 of 11 corners.
+     - medium
+     - The ADC switch is open in reset (see 12), and the reset switch is 4u.
+     - row reset_phase_margin (55 deg, every corner)
+   * - 18
+     - 30 mismatch samples at tt. The held-minus-vref row mixed the OTA offset with switch injection;
+       8 of 30 samples fell outside 3 mV.
+     - medium
+     - VGS3 matched to VGS7 so that M1 and M2 see one drain voltage; injection judged alone.
+     - rows offset_systematic (0.5 mV) and injection (1 mV), every corner; offset_sigma
+   * - 19
+     - Held-output noise, .noise estimate at tt: 0.5 to 0.76 mV rms, comparable with 0.1% of full scale.
+     - low
+     - Stated in the datasheet as an estimate; no change may raise it.
+     - noise estimate in the datasheet (not built yet, listed)
+   * - 20
+     - ADC switch closed while the reset switch was still closed: the 1 pF shares its charge with out and
+       sum and leaves a residue that the next conversion reads 1.9 times larger.
+     - high
+     - A second gap cycle: the ADC switch closes one whole cycle after rst_ph falls.
+     - row conversion_crossing (ADC preset to 0 V and 0.9 V in turn, at ss, 0 C, vddd 1.08 V, vdda 3.6 V);
+       conversion at every corner
+   * - 21
+     - Reset loop without the ADC load at Cc 0.30 pF: the crossover climbs toward the third pole, 52 to
+       53 deg at the fast corners.
+     - medium
+     - Cc 0.32 pF with the zero below p2 (about 0.6 of it), and a 4u reset switch that halves the lag of
+       the feedback pole.
+     - row reset_phase_margin; loop prints zero_mhz and p2_mhz
+   * - 22
+     - Pair well lowered, ff 100 C 3.0 V: VGS3 exceeds 0.3 V + |VGS1| and M1 leaves saturation.
+     - high
+     - M3/M4 at low overdrive (80u/2u) behind wide-swing cascodes, so M1's drain sits at VGS3.
+     - rows input_headroom (slow) and input_headroom_fast (ff, 100 C, 3.0 V), 50 mV
+   * - 23
+     - A well on a rail one VGS below vdda forward-biases M6c's source and lags the pair's source during
+       the supply ramp.
+     - medium
+     - M6c's and M11c's wells on their own sources, the pair's on its common source, the switch wells on
+       their shifter rails.
+     - rows junction_forward and junction_forward_crossing (0.3 V)
+   * - 24
+     - The power budget still counted an 80 uA tail.
+     - low
+     - Budget 2.0 mW at tt, with the 160 uA tail, the 30 uA local stack and the replica's follower.
+     - row power

@@ -16,11 +16,12 @@ module sequencer (
 
   typedef enum logic [2:0] {
     RESET     = 3'd0,
-    GAP_IN    = 3'd1,
-    INTEGRATE = 3'd2,
-    GAP_OUT   = 3'd3,
-    HOLD      = 3'd4,
-    IDLE      = 3'd5
+    GAP_OPEN  = 3'd1,   // reset switch opens, ADC switch still open
+    GAP_TRACK = 3'd2,   // ADC switch closes onto an isolated summing node
+    INTEGRATE = 3'd3,
+    GAP_OUT   = 3'd4,
+    HOLD      = 3'd5,
+    IDLE      = 3'd6
   } phase_t;
 
   phase_t     phase, phase_next;
@@ -37,14 +38,18 @@ module sequencer (
         if (left != 4'd0) begin
           phase_next = RESET;
         end else if (start) begin
-          phase_next     = GAP_IN;
+          phase_next     = GAP_OPEN;
           left_next      = 4'd0;
           integrate_next = (int_cycles < MIN_INTEGRATE) ? MIN_INTEGRATE : int_cycles;
         end else begin
           left_next = 4'd0;
         end
       end
-      GAP_IN: begin
+      GAP_OPEN: begin
+        phase_next = GAP_TRACK;
+        left_next  = 4'd0;
+      end
+      GAP_TRACK: begin
         phase_next = INTEGRATE;
         left_next  = integrate - 4'd1;
       end
@@ -77,6 +82,8 @@ module sequencer (
 
   // STATE AND REGISTERED OUTPUTS
   // The outputs come straight from flip-flops, so the level shifters never see a decode glitch.
+  // The ADC switch stays open from idle through the whole reset and the first gap, so the ADC can take
+  // as long as start is held low, and it closes only once the reset switch is surely open.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase     <= RESET;
@@ -85,7 +92,7 @@ module sequencer (
       rst_ph    <= 1'b1;
       int_ph    <= 1'b0;
       hold_ph   <= 1'b0;
-      adc_track <= 1'b1;
+      adc_track <= 1'b0;
     end else begin
       phase     <= phase_next;
       left      <= left_next;
@@ -93,7 +100,7 @@ module sequencer (
       rst_ph    <= (phase_next == RESET);
       int_ph    <= (phase_next == INTEGRATE);
       hold_ph   <= (phase_next == HOLD) || (phase_next == IDLE);
-      adc_track <= (phase_next != IDLE);
+      adc_track <= (phase_next != IDLE) && (phase_next != RESET) && (phase_next != GAP_OPEN);
     end
   end
 

@@ -4,6 +4,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -22,8 +24,8 @@ def exponential(start, tau, step, end=200e-9, points=4000, before=0.3):
 
 class ReadValues(unittest.TestCase):
     def test_sample_log(self):
-        found = measure.read_values((CASES / "convert_run.log").read_text(), ["held3", "charge4", "meter_slope"])
-        self.assertEqual(found, {"held3": 0.754, "charge4": 6e-14, "meter_slope": 3e6})
+        found = measure.read_values((CASES / "convert_run.log").read_text(), ["held3", "qb4", "meter_slope"])
+        self.assertEqual(found, {"held3": 0.754, "qb4": 2.15, "meter_slope": 3e6})
 
     def test_missing_name_fails(self):
         with self.assertRaises(MeasureError):
@@ -51,12 +53,25 @@ class Conversion(unittest.TestCase):
             name, number = line.split(" = ")
             values.setdefault(name, []).append(float(number))
         self.assertAlmostEqual(values["cf_ff"][0], 100.0)
+        self.assertEqual(len(values["charge_fc"]), 8)
+        self.assertAlmostEqual(values["charge_fc"][6], 100.0, places=6)
         # held3 is 3 mV high against 45 fC on 100 fF: 0.5% of 600 mV
+        self.assertEqual(len(values["error_pct"]), 5)
         self.assertAlmostEqual(max(values["error_pct"]), 0.5, places=6)
         self.assertAlmostEqual(values["error_pct"][2], 0.5, places=6)
-        self.assertAlmostEqual(values["zero_offset_mv"][0], 1.0, places=6)
+        # 0 fC after 100 fC reads 0.6 mV above the first 0 fC conversion
+        self.assertAlmostEqual(values["overload_pct"][0], 0.1, places=6)
+        self.assertAlmostEqual(values["injection_mv"][0], 0.5, places=6)
         self.assertAlmostEqual(values["power_mw"][0], 1.32, places=6)
         self.assertIn("* conversion 3:  45.000 fC, held 0.75400 V, expected 0.75100 V", lines)
+
+    def test_metered_charge_sign_and_order(self):
+        found = {"qa0": 1.0, "qb0": 1.03, "qa1": 1.03, "qb1": 1.04}
+        charges = measure.metered_charges(found, 2)
+        self.assertAlmostEqual(charges[0], 30e-15)
+        self.assertAlmostEqual(charges[1], 10e-15)
+        with self.assertRaises(MeasureError):
+            measure.metered_charges({"qa0": 1.03, "qb0": 1.0}, 1)
 
     def test_exact_conversion_has_no_error(self):
         charges = [0, 15e-15, 60e-15]
@@ -106,7 +121,8 @@ class Gain(unittest.TestCase):
             held = [0.3 + first * charge / 100e-15 for charge in up] + [0.3 + second * charge / 100e-15 for charge in down]
             with tempfile.TemporaryDirectory() as folder:
                 lines = [f"held{k} = {value}" for k, value in enumerate(held)]
-                lines += [f"charge{k} = {charge}" for k, charge in enumerate(up + down)]
+                lines += [f"qa{k} = 1.0" for k in range(6)]
+                lines += [f"qb{k} = {1.0 + charge / 1e-12}" for k, charge in enumerate(up + down)]
                 lines += ["meter_current = 3e-7", "meter_slope = 3e6"]
                 (Path(folder) / "run.log").write_text("\n".join(lines) + "\n")
                 report = measure.report_gain(Path(folder), 6)
@@ -149,6 +165,35 @@ class Settling(unittest.TestCase):
         rows = exponential(start=20e-9, tau=60e-9, step=0.4)
         seconds, _ = measure.settling_time(rows, 20e-9, 195e-9)
         self.assertGreater(seconds, 100e-9)
+
+    def test_step_from_the_zero_level(self):
+        # the output starts 10 mV below its zero level, as after an unfinished ADC kick
+        rows = exponential(start=20e-9, tau=3e-9, step=0.41, before=0.29)
+        _, step = measure.settling_time(rows, 20e-9, 195e-9, zero=0.3)
+        self.assertAlmostEqual(step, 0.4, places=4)
+
+    def test_tail_of_a_slow_component(self):
+        # a 1 ns main settling and a 0.2 mV component that decays with 16 ns, 0.05% of 400 mV at 15 ns
+        def waveform(slow):
+            rows = []
+            for index in range(4001):
+                time = 200e-9 * index / 4000
+                value = 0.3
+                if time > 20e-9:
+                    late = time - 20e-9
+                    value += 0.4 * (1 - math.exp(-late / 1e-9)) + slow * math.exp(-(late - 15e-9) / 16e-9)
+                rows.append((time, [value]))
+            return rows
+        with_tail = measure.largest_error_after(waveform(0.2e-3), 20e-9, 195e-9, 15e-9, 0.4)
+        without = measure.largest_error_after(waveform(0.0), 20e-9, 195e-9, 15e-9, 0.4)
+        self.assertAlmostEqual(with_tail, 0.05, delta=0.002)
+        self.assertLess(without, 0.001)
+        self.assertAlmostEqual(measure.largest_error_after(waveform(-0.2e-3), 20e-9, 195e-9, 15e-9, 0.4), 0.05, delta=0.002)
+
+    def test_tail_window_outside_waveform_fails(self):
+        rows = exponential(start=20e-9, tau=3e-9, step=0.4)
+        with self.assertRaises(MeasureError):
+            measure.largest_error_after(rows, 190e-9, 400e-9, 15e-9, 0.4)
 
     def test_no_step_fails(self):
         rows = exponential(start=20e-9, tau=3e-9, step=0.0)
@@ -270,6 +315,64 @@ class Loop(unittest.TestCase):
                 recovered = measure.middlebrook(voltage, current)
                 self.assertAlmostEqual(abs(recovered - loop) / abs(loop), 0, places=9)
 
+    def test_notch_below_the_floor_is_never_the_crossover(self):
+        # a resonance of the DC path near 316 Hz, on a sweep point, that takes the loop gain down to 0.5
+        def notched(frequency):
+            s = 2j * math.pi * frequency
+            w0 = 2 * math.pi * 10 ** 2.5
+            return two_pole(frequency) * (1 + (s / w0) ** 2 + s / (w0 * 4000)) / (1 + (s / w0) ** 2 + s / (w0 * 2))
+        rows = sweep(notched)
+        self.assertLess(min(abs(value) for frequency, value in rows if frequency < 1e3), 1)
+        clean = measure.loop_margins(sweep(two_pole))
+        gain_db, crossover, margin = measure.loop_margins(rows)
+        self.assertAlmostEqual(crossover / clean[1], 1.0, delta=0.01)
+        self.assertAlmostEqual(margin, clean[2], delta=0.5)
+
+    def test_loop_gain_at_most_one_at_the_floor_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.loop_margins(sweep(lambda f: two_pole(f, gain=100.0, first=1e3)))
+
+    def test_spread_of_unequal_values_in_both_orders(self):
+        self.assertAlmostEqual(measure.spread_pct([9.7, 10.0, 10.3]), 3.0)
+        self.assertAlmostEqual(measure.spread_pct([10.3, 10.0, 9.7]), 3.0)
+        self.assertAlmostEqual(measure.spread_pct([10.0, 12.0]), 100 / 11)
+        with self.assertRaises(MeasureError):
+            measure.spread_pct([10.0])
+        with self.assertRaises(MeasureError):
+            measure.spread_pct([10.0, -1.0])
+
+    def test_bench_report_takes_the_worst_output(self):
+        seconds = {"0": 400e6, "0.3": 30e6, "0.6": 200e6, "0.9": 100e6}
+        with tempfile.TemporaryDirectory() as folder:
+            for level, second in seconds.items():
+                lines = []
+                for frequency, loop in sweep(lambda f: two_pole(f, second=second), start=1e3):
+                    voltage, current = loop * 1.5 + 0.5, loop * 3 + 2
+                    lines.append(f"{frequency} {voltage.real} {voltage.imag} {frequency} {current.real} {current.imag}")
+                (Path(folder) / f"loop_{level}").write_text("\n".join(lines) + "\n")
+            report = measure.report_loop(Path(folder))
+        values = {}
+        for line in report:
+            name, number = line.split(" = ")
+            values.setdefault(name, []).append(float(number))
+        margins = {level: measure.loop_margins(sweep(lambda f: two_pole(f, second=second), start=1e3))[2]
+                   for level, second in seconds.items()}
+        self.assertEqual(len(values["phase_margin_deg"]), 1)
+        self.assertAlmostEqual(values["phase_margin_deg"][0], margins["0.3"], places=3)
+        self.assertAlmostEqual(values["pm_reset_deg"][0], margins["0"], places=3)
+
+    def test_operating_report_of_unequal_outputs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "run.log").write_text("rc_gm7_v03 = 10\nrc_gm7_v06 = 10.6\nrc_gm7_v09 = 10.3\n"
+                                                   "m1_margin_v03 = 0.2\nm1_margin_v06 = 0.15\nm1_margin_v09 = 0.18\n")
+            report = measure.report_operating(Path(folder))
+            values = dict(line.split(" = ") for line in report if not line.startswith("rc_gm7 "))
+            self.assertAlmostEqual(float(values["rc_gm7_spread_pct"]), 0.3 / 10.3 * 100, places=3)
+            self.assertAlmostEqual(float(values["m1_margin_mv"]), 150.0, places=6)
+            (Path(folder) / "run.log").write_text("rc_gm7_v03 = 10\nrc_gm7_v06 = 10.6\n")
+            with self.assertRaises(MeasureError):
+                measure.report_operating(Path(folder))
+
     def test_positive_feedback_fails(self):
         with self.assertRaises(MeasureError):
             measure.loop_margins(sweep(lambda f: -two_pole(f)))
@@ -290,65 +393,125 @@ class Loop(unittest.TestCase):
                 measure.report_loop(Path(folder) / "absent")
 
 
-STRESS_CELL = """.subckt pair vdd vss in out
+STRESS_CELLS = """.subckt pair vdd vss in out
 xmp out in vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1   ; comment
 xmn out in mid vss sg13_hv_nmos w=1u l=0.6u ng=1
 xc mid vss cap_cmim w=5u l=5u
+xw mid vss cparasitic c=5f
 .ends pair
+.subckt top vdd vss a b
+xleft vdd vss a mid pair
+xright vdd vss mid b pair
+.ends top
 """
 
 STRESS_DECK = """stress sample
-xa vdda 0 a_in a_out pair
-xb vddb 0 b_in b_out pair
-xbuf a_in src vddd 0 sg13g2_buf_2
-wrdata stress.txt v(vdda) v(a_in) v(a_out) v(xa.mid) v(vddb) v(b_in) v(b_out) v(xb.mid)
+xdut vdda 0 in out top
+xother vdda 0 in out2 top
+xbuf in src vddd 0 sg13g2_buf_2
 """
+
+
+def write_raw(path, names, rows, flags="real"):
+    """An ngspice binary rawfile of a transient with the given vectors (time first) and rows."""
+    header = ["Title: sample", "Date: none", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{at}\t{name}\t{'time' if at == 0 else 'voltage'}" for at, name in enumerate(names)]
+    body = numpy.array(rows, dtype="<f8").tobytes()
+    Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+
+
+NODES = ["time", "v(vdda)", "v(in)", "v(out)", "v(xdut.mid)", "v(xdut.xleft.mid)", "v(xdut.xright.mid)"]
+
+
+def stress_rows(vdda, node_in, middle, left, right, out=0.0):
+    """Ten equal rows of one operating point, so the rawfile has enough points."""
+    return [[1e-9 * k, vdda, node_in, out, middle, left, right] for k in range(10)]
 
 
 class Stress(unittest.TestCase):
     def devices(self):
-        return measure.instance_devices(STRESS_DECK, measure.subcircuits(STRESS_CELL))
+        return measure.deck_devices(STRESS_DECK, "xdut", measure.subcircuits(STRESS_CELLS))
 
-    def test_devices_and_nodes(self):
-        found = dict(self.devices())
-        self.assertEqual(found["xa.xmp"], ["a_out", "a_in", "vdda", "vdda"])
-        self.assertEqual(found["xb.xmn"], ["b_out", "b_in", "xb.mid", "0"])
-        self.assertEqual(found["xa.xc"], ["xa.mid", "0"])
-        self.assertNotIn("xbuf.xmp", found)
+    def test_flattened_devices_and_nodes(self):
+        found = {path: (model, nodes) for path, model, nodes in self.devices()}
+        self.assertEqual(found["xdut.xleft.xmp"], ("sg13_hv_pmos", ["xdut.mid", "in", "vdda", "vdda"]))
+        self.assertEqual(found["xdut.xright.xmn"], ("sg13_hv_nmos", ["out", "xdut.mid", "xdut.xright.mid", "0"]))
+        self.assertEqual(found["xdut.xleft.xc"], ("cap_cmim", ["xdut.xleft.mid", "0"]))
+        self.assertNotIn("xdut.xleft.xw", found)
+        self.assertFalse(any(path.startswith(("xother", "xbuf")) for path in found))
+
+    def test_save_lines_cover_every_node_once(self):
+        lines = measure.save_lines(self.devices())
+        saved = " ".join(lines).split()
+        self.assertTrue(all(line.startswith(".save ") for line in lines))
+        self.assertEqual(sorted(word for word in saved if word != ".save"),
+                         sorted(f"v({node})" for node in ["vdda", "in", "out", "xdut.mid", "xdut.xleft.mid", "xdut.xright.mid"]))
+
+    def test_known_stress_and_forward_bias(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "stress.raw"
+            # xleft.xmn: drain xdut.mid at 3.4 V, source xleft.mid at -0.2 V, so 3.6 V and its bulk junction 0.2 V
+            # forward; xleft.xmp's drain is only 0.1 V above its well
+            write_raw(path, NODES, stress_rows(3.3, 0.0, 3.4, -0.2, 0.1))
+            names, values = measure.read_raw(path)
+        (volts, device), (forward, junction) = measure.device_stress(names, values, self.devices())
+        self.assertAlmostEqual(volts, 3.6)
+        self.assertEqual(device, "xdut.xleft.xmn")
+        self.assertAlmostEqual(forward, 0.2)
+        self.assertEqual(junction, "xdut.xleft.xmn")
+
+    def test_pmos_drain_above_its_well_is_forward(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "stress.raw"
+            # xright.xmp: drain out at 3.8 V against its well at vdda 3.3 V
+            write_raw(path, NODES, stress_rows(3.3, 0.0, 1.0, 0.2, 0.2, out=3.8))
+            names, values = measure.read_raw(path)
+        _, (forward, junction) = measure.device_stress(names, values, self.devices())
+        self.assertAlmostEqual(forward, 0.5)
+        self.assertEqual(junction, "xdut.xright.xmp")
 
     def test_worst_device_in_both_orders(self):
-        columns = measure.saved_columns(STRESS_DECK, "stress.txt")
-        for high_a, high_b, expected in ((3.6, 3.0, ("xa", 3.6)), (3.0, 3.4, ("xb", 3.4))):
-            rows = [(0.0, [high_a, 0.0, 0.0, 0.0, high_b, 0.0, 0.0, 0.0]),
-                    (1e-9, [high_a, 1.2, 0.3, 0.1, high_b, 2.0, 0.5, 0.2])]
-            volts, device = measure.device_stress(rows, columns, self.devices())
-            self.assertAlmostEqual(volts, expected[1])
-            self.assertTrue(device.startswith(expected[0] + ".xmp"))
-
-    def test_node_below_ground_counts(self):
-        columns = measure.saved_columns(STRESS_DECK, "stress.txt")
-        rows = [(0.0, [3.3, 0.0, 0.0, -0.7, 3.3, 0.0, 0.0, 0.0])]
-        volts, device = measure.device_stress(rows, columns, self.devices())
-        self.assertAlmostEqual(volts, 3.3)
-        rows = [(0.0, [1.0, 0.0, 3.0, -0.7, 1.0, 0.0, 0.0, 0.0])]
-        volts, device = measure.device_stress(rows, columns, self.devices())
-        self.assertAlmostEqual(volts, 3.7)
-        self.assertEqual(device, "xa.xmn")
+        for left, right, expected in ((-0.6, -0.1, ("xdut.xleft.xc", 0.6)), (-0.1, -0.6, ("xdut.xright.xc", 0.6))):
+            with tempfile.TemporaryDirectory() as folder:
+                path = Path(folder) / "stress.raw"
+                write_raw(path, NODES, stress_rows(0.0, 0.0, 0.0, left, right))
+                names, values = measure.read_raw(path)
+            _, (forward, junction) = measure.device_stress(names, values, self.devices())
+            self.assertAlmostEqual(forward, expected[1])
+            self.assertTrue(junction.startswith(expected[0].rsplit(".", 1)[0]))
 
     def test_unsaved_node_fails(self):
-        columns = ["vdda", "a_in", "a_out"]
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "stress.raw"
+            write_raw(path, NODES[:4], [row[:4] for row in stress_rows(3.3, 0, 0, 0, 0)])
+            names, values = measure.read_raw(path)
         with self.assertRaises(MeasureError):
-            measure.device_stress([(0.0, [3.3, 0, 0])], columns, self.devices())
+            measure.device_stress(names, values, self.devices())
 
-    def test_deck_without_wrdata_or_instances_fails(self):
+    def test_garbled_rawfiles_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "stress.raw"
+            path.write_text("1 2 3\n")
+            with self.assertRaises(MeasureError):
+                measure.read_raw(path)
+            write_raw(path, NODES, stress_rows(3.3, 0, 0, 0, 0))
+            path.write_bytes(path.read_bytes()[:-8])
+            with self.assertRaises(MeasureError):
+                measure.read_raw(path)
+            write_raw(path, NODES, stress_rows(3.3, 0, 0, 0, 0), flags="complex")
+            with self.assertRaises(MeasureError):
+                measure.read_raw(path)
+            with self.assertRaises(OSError):
+                measure.read_raw(Path(folder) / "absent.raw")
+
+    def test_deck_without_the_instance_fails(self):
         with self.assertRaises(MeasureError):
-            measure.saved_columns("title\nxa 1 2 3 4 pair\n", "stress.txt")
-        with self.assertRaises(MeasureError):
-            measure.instance_devices("title\nr1 a b 1k\n", measure.subcircuits(STRESS_CELL))
+            measure.deck_devices("title\nr1 a b 1k\n", "xdut", measure.subcircuits(STRESS_CELLS))
 
     def test_wrong_port_count_fails(self):
         with self.assertRaises(MeasureError):
-            measure.instance_devices("title\nxa 1 2 3 pair\n", measure.subcircuits(STRESS_CELL))
+            measure.deck_devices("title\nxdut 1 2 3 top\n", "xdut", measure.subcircuits(STRESS_CELLS))
 
 
 if __name__ == "__main__":
