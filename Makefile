@@ -61,10 +61,11 @@ columns = $(foreach corner,$(CORNERS),$(corner) $(2)/$(1)_$(corner)/spec/values.
 # Shortest bench of each block, and the settling bench, at the sign-off corners and every crossing
 crossings: rtl stress
 	rm -rf build/crossings && mkdir -p build/crossings
-	for bench in loop startup shifter settle; do for corner in $(CORNERS); do \
+	for bench in loop operating startup shifter settle; do for corner in $(CORNERS); do \
 	  echo $(CROSSING_CONFIG) $$bench $$corner build/crossings; done; done | xargs -P $(JOBS) -n 4 $(SIM)
-	python3 benches/tabulate.py corners phase_margin reset_phase_margin nulling_tracking input_headroom_everywhere \
-	  -- $(call columns,loop,build/crossings)
+	python3 benches/tabulate.py corners phase_margin reset_phase_margin -- $(call columns,loop,build/crossings)
+	python3 benches/tabulate.py corners nulling_tracking_everywhere input_headroom_everywhere \
+	  -- $(call columns,operating,build/crossings)
 	python3 benches/tabulate.py corners startup -- $(call columns,startup,build/crossings)
 	python3 benches/tabulate.py corners reset_open -- $(call columns,shifter,build/crossings)
 	python3 benches/tabulate.py corners settling settle_step settling_tail -- $(call columns,settle,build/crossings)

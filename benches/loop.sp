@@ -1,58 +1,6 @@
 prasettle loop: loop gain in integrate at 0.3, 0.6 and 0.9 V and in reset
 .param level=0.3 closed=0 vinj_ac=1 iinj_ac=0
-
-* SUPPLIES AND REFERENCE
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
-vvref vref_src 0 0.3
-rvref vref_src vref 1k
-
-* COLUMN
-* The blocks of colamp with the loop opened at the OTA output by the probe below.
-xbias vdda 0 vbp bias
-xota vdda 0 vref sum out_ota vbp x cz vbp6 ota
-xnuller vdda 0 vbp vbp6 x cz out nuller
-xfeedback vdda 0 sum out bl rst rstb hold holdb vhi_rst vhi_hold feedback
-xshift_rst vdda vddd 0 rst_ph rst rstb vhi_rst levelshift
-xshift_hold vdda vddd 0 hold_ph hold holdb vhi_hold levelshift
-vrst_ph rst_ph 0 {closed*vddd}
-vhold_ph hold_ph 0 0
-
-* WIRE LOADS
-xw_sum sum 0 cparasitic c=12f
-xw_bl bl 0 cparasitic c=8f
-xw_out out 0 cparasitic c=15f
-xw_vbp vbp 0 cparasitic c=10f
-
-* BITLINE AND ADC
-* The ADC switch is closed in integrate and open in reset.
-cbl bl 0 100f
-rsw out adc {300 + closed*1e12}
-cadc adc 0 1p
-
-* OUTPUT LEVEL
-* A DC source behind a huge inductor across Cf holds out at level (plus the offset). With the summing
-* node's 0.2 pF the inductor resonates near 0.01 Hz, far below the sweep. The sweep starts at 1 kHz,
-* above the pole that switch leakage at 100 C puts on the summing node.
-lset sum set 1e15
-vset out set {level-0.3}
-
-* PROBE
-* Middlebrook double injection: a series voltage and a shunt current at the OTA output, one AC run each.
-vinj out out_ota dc 0 ac {vinj_ac}
-iinj 0 out_ota dc 0 ac {iinj_ac}
-
-* A constant-gm bias has a zero-current solution and the shifters are latches, so the operating point
-* starts near the working one.
-.nodeset v(vbp)={vdd-1.05} v(x)=0.8 v(cz)=0.8 v(sum)=0.3 v(bl)=0.3 v(set)=0.3 v(out)={level} v(out_ota)={level}
-.nodeset v(xota.tail)=1.2 v(xota.mir)=0.8 v(xota.vcas)=1.25 v(xota.local)=0.8 v(xota.vbpc)={vdd-2.1}
-.nodeset v(vbp6)={vdd-1.05} v(xota.drain6)={vdd-1.05} v(xnuller.gate)=1.75 v(xnuller.top)=0.8
-.nodeset v(xnuller.d13)={min(level,0.65)} v(xnuller.shift)={level+0.9} v(xnuller.n17)={level+0.95} v(xota.s3)=0.25 v(xota.s4)=0.25
-.nodeset v(rst)={closed*(vdd-0.8)} v(rstb)={(1-closed)*(vdd-0.8)} v(hold)=0 v(holdb)={vdd-0.8}
-.nodeset v(vhi_rst)={vdd-0.8} v(xshift_rst.q)={closed*(vdd-0.8)} v(xshift_rst.qb)={(1-closed)*(vdd-0.8)}
-.nodeset v(xshift_rst.qi)={(1-closed)*(vdd-0.8)} v(xshift_rst.qbi)={closed*(vdd-0.8)}
-.nodeset v(vhi_hold)={vdd-0.8} v(xshift_hold.q)=0 v(xshift_hold.qb)={vdd-0.8}
-.nodeset v(xshift_hold.qi)={vdd-0.8} v(xshift_hold.qbi)=0
+.include loop.inc
 
 .save v(out) v(out_ota) i(vinj) i(vvdda)
 

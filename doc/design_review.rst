@@ -120,7 +120,8 @@ second reading of the first plan. Each case below names the row or run of this d
      - high
      - The replica finger M13 sits at M7's drain voltage through the cascode M15 and the follower M18, up to
        an output of about 0.65 V. The comparison with a fixed rppd is the make target compare.
-     - row nulling_tracking (RC·gm7 within 3% over the outputs, every corner); make compare
+     - row nulling_tracking of signoff/operating.toml (RC·gm7 within 3% over the outputs, every corner);
+       make compare (doc/compare.rst)
    * - 14
      - Every corner. The output step kicked the local cascode-bias line by 17 mV through M6c; its 16 ns
        recovery left a 0.07 to 0.10% tail on the 0.1% band.
@@ -170,14 +171,15 @@ second reading of the first plan. Each case below names the row or run of this d
      - Reset loop without the ADC load at Cc 0.30 pF: the crossover climbs toward the third pole, 52 to
        53 deg at the fast corners.
      - medium
-     - Cc 0.32 pF with the zero below p2 (about 0.6 of it), and a 4u reset switch that halves the lag of
-       the feedback pole.
+     - Cc 0.32 pF with the zero below p2 (0.56 to 0.77 of it), and a 4u reset switch that halves the lag
+       of the feedback pole.
      - row reset_phase_margin; loop prints zero_mhz and p2_mhz
    * - 22
      - Pair well lowered, ff 100 C 3.0 V: VGS3 exceeds 0.3 V + |VGS1| and M1 leaves saturation.
      - high
      - M3/M4 at low overdrive (80u/2u) behind wide-swing cascodes, so M1's drain sits at VGS3.
-     - rows input_headroom (slow) and input_headroom_fast (ff, 100 C, 3.0 V), 50 mV
+     - rows input_headroom (slow) and input_headroom_fast (ff, 100 C, 3.0 V) of signoff/operating.toml,
+       50 mV
    * - 23
      - A well on a rail one VGS below vdda forward-biases M6c's source and lags the pair's source during
        the supply ramp.

@@ -5,8 +5,9 @@ integrates up to 60 fC of bitline charge on a 100 fF cap_cmim feedback capacitor
 OTA, holds the result between 0.3 and 0.9 V for the column ADC, and settles to 0.1% within 30 ns at every
 corner. The nulling resistor of the Miller compensation is a triode NMOS (M16) whose gate comes from a
 replica of the second-stage driver, so the left-half-plane zero follows the non-dominant pole over process,
-supply and temperature. The analog blocks are sg13_hv devices on the 3.0 to 3.6 V supply (vdda). The
-sequencer is synthesisable SystemVerilog on the 1.08 to 1.32 V logic supply (vddd).
+supply and temperature. The replica finger M13 is held at the output's voltage, so M16 also follows the
+drain-induced shift of M7 as the output moves. The analog blocks are sg13_hv devices on the 3.0 to 3.6 V
+supply (vdda). The sequencer is synthesisable SystemVerilog on the 1.08 to 1.32 V logic supply (vddd).
 
 ```
             vddd                                      vdda (sg13_hv)
@@ -18,70 +19,97 @@ sequencer is synthesisable SystemVerilog on the 1.08 to 1.32 V logic supply (vdd
  bl ──hold TG──► sum ──┬───────── Cf 100 fF ─────────┬──► out ──► ADC 1 pF
  (100 fF)              └─► inn   OTA            out ─┘
             vref 0.3 V ──► inp    x ── M16 ── cz ── Cc ── out
-                                        ▲ gate from the M12/M13 replica
+                                        ▲ gate from M12 on the replica M13, whose drain follows out
             bias (constant gm, rppd, start-up) ── vbp ──► OTA, nuller
 ```
 
 Only a last line of `SIGNOFF PASS` from `signoff run` signs the design off. signoff is a tool that the
-project needs; it is installed with the machine image and is not part of this repository. Today the run
-ends `SIGNOFF OPEN`, because the parts listed in signoff/pending are not built yet.
+project needs; it is installed with the machine image and is not part of this repository. Today the main
+configuration ends `SIGNOFF OPEN`, because the parts listed in signoff/pending are not built yet.
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with junction areas from w and ng, and the
-estimated wire loads of cells/colamp.spice). Nothing is drawn or extracted yet, and there is no model yet.
-The table is the `signoff run signoff/prasettle.toml` of `make test` on this revision, from a clean clone;
-the loop details come from `signoff sim signoff/prasettle.toml loop --corner CORNER` and the conversion
-list from `make convert`.
+The OTA, the nuller and the bias are drawn, and every figure below that involves them comes from their
+extracted layouts (capacitance), simulated together on the column with the feedback cell and the level
+shifters, which are schematics with estimated wire loads. The table is the `signoff run` of `make test`
+on this revision; the main configuration is signoff/prasettle.toml, the operating-point rows are in
+signoff/operating.toml (schematics, because they read device parameters), and the drawn blocks have
+configurations of their own. There is no real-number model yet.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Conversion error, % of full scale | ≤ 0.5 | 0.05 | 0.05 | 0.06 | convert |
-| Analog supply power, mW | ≤ 2.2 at tt | 1.86 | | | convert |
-| 0.1% settling of a 400 mV step, ns | ≤ 30 (stretch 20) | 18.8 | 21.6 | 16.5 | settle |
-| Phase margin in integrate, worst of 0.3, 0.6, 0.9 V, deg | ≥ 55 | 81.5 | 83.0 | 79.7 | loop |
-| Phase-margin spread over corners, deg | ≤ 12 (stretch 6) | 3.2 | | | loop |
-| Gain error, outputs 0.30 to 0.91 V, % | ≤ 0.3 at slow | | 0.07 | | gain |
-| Input offset, sigma of 30 samples, mV | ≤ 4 | 2.48 | | | offset |
-| Bias start-up after 10 ns and 10 us ramps, us | ≤ 2 | 0.07 | 0.08 | 0.07 | startup |
-| Zero-charge output against vref, mV | ±3 (own) | 1.27 | 0.60 | 0.91 | convert |
-| Reset switch open after rst_ph falls, ns | ≤ 3 (own) | 0.75 | 1.04 | 0.67 | shifter |
-| Same at ss, 0 C, vddd 1.08 V, vdda 3.6 V, ns | ≤ 3 (own) | | 0.93 | | shifter |
-| Largest voltage across a shifter or switch device, V | ≤ 3.3 (own) | 2.54 | 2.22 | 2.93 | shifter |
+| Row | Limit | tt | slow | fast | View | Bench |
+|---|---|---|---|---|---|---|
+| Conversion error, % of full scale | ≤ 0.5 | 0.043 | 0.020 | 0.161 | extracted | convert |
+| Analog supply power, mW | ≤ 2.2 at tt | 1.995 | | | extracted | convert |
+| 0.1% settling of a 400 mV step, ns | ≤ 30 (stretch 20) | 13.35 | 12.59 | 13.78 | extracted | settle |
+| Phase margin in integrate, worst of 0.3, 0.6, 0.9 V, deg | ≥ 55 | 73.9 | 76.3 | 71.8 | extracted | loop |
+| Phase-margin spread over corners, deg | ≤ 12 (stretch 6) | 4.5 | | | extracted | loop |
+| Gain error, outputs 0.30 to 0.91 V, % | ≤ 0.3 at slow | | 0.024 | | extracted | gain |
+| Input offset, sigma of 30 samples, mV | ≤ 4 | 2.20 | | | extracted | offset |
+| Bias start-up after 10 ns and 10 us ramps, us | ≤ 2 | 0.057 | 0.066 | 0.051 | extracted | startup |
+| Injection: held zero-charge output less the output at reset, mV | ±1 (own) | +0.83 | -0.83 | -0.52 | extracted | convert |
+| Systematic input offset, mV | ±0.5 (own) | 0.08 | 0.10 | 0.18 | extracted | offset |
+| 0 fC after 100 fC, % of full scale | ≤ 0.1 (own) | 0.0004 | 0.0034 | 0.0039 | extracted | convert |
+| Conversion error, ADC preset 0 and 0.9 V, ss 0 C vddd 1.08 V vdda 3.6 V, % | ≤ 0.5 (own) | | 0.021 | | extracted | convert |
+| Largest voltage across any device, V | ≤ 3.3 (own) | 2.87 | 2.83 | 2.96 | extracted | convert |
+| Same at ss, 0 C, 3.6 V, V | ≤ 3.3 (own) | | 3.15 | | extracted | convert |
+| Largest junction forward bias, V | ≤ 0.3 (own) | 0.23 | 0.18 | 0.27 | extracted | convert |
+| Same at ss, 0 C, 3.6 V, V | ≤ 0.3 (own) | | 0.20 | | extracted | convert |
+| Settling step, mV | 400 ±4 (own) | 399.3 | 399.4 | 402.8 | extracted | settle |
+| Error from 15 ns on, % of the step | ≤ 0.03 (own) | 0.021 | 0.025 | 0.022 | extracted | settle |
+| Phase margin in reset, deg | ≥ 55 (own) | 69.6 | 72.7 | 65.0 | extracted | loop |
+| Reset switch open after rst_ph falls, ns | ≤ 3 (own) | 0.84 | 1.12 | 0.78 | schematic | shifter |
+| Same at ss, 0 C, vddd 1.08 V, vdda 3.6 V, ns | ≤ 3 (own) | | 1.02 | | schematic | shifter |
+| RC·gm7 over outputs of 0.3 to 0.9 V, ±% | ≤ 3 (own) | 0.67 | 0.49 | 1.11 | schematic | operating |
+| M1 margin to saturation, mV | ≥ 50 (own) | | 232 | 146 at 3.0 V | schematic | operating |
+| Bias start-up, bias alone, us | ≤ 2 (own) | 0.067 | 0.078 | 0.064 | extracted | bias |
+| OTA open-loop gain at 0.6 V, OTA alone, dB | ≥ 70 (own) | 82.6 | 83.3 | 79.8 | extracted | ota |
+| M16 resistance, nuller alone, kohm | 2.4 to 4.2 (own) | 3.00 | 2.92 | 3.38 | extracted | nuller |
 
-The loop bench prints the nulling zero beside the non-dominant pole, so the tracking can be read directly
-(MHz, at outputs of 0.3 to 0.9 V):
+The fast column of the M1 margin is ff, 100 C with vdda at 3.0 V, where the constant-gm overdrive is
+largest. The other rows of the operating-point bench give RC·gm7 of 10.37 to 10.73 over the three corners,
+which is 1.7% about its mean, and first-order estimates put the zero at 0.56 to 0.77 of p2.
 
-| Corner | zero_mhz | p2_mhz | ugf_mhz | dc_gain_db | pm_reset_deg |
-|---|---|---|---|---|---|
-| tt | 240 to 273 | 261 to 274 | 44.5 to 46.1 | 68.7 to 75.5 | 54.0 |
-| slow | 196 to 225 | 244 to 254 | 41.2 to 42.1 | 71.1 to 76.7 | 57.7 |
-| fast | 310 to 345 | 264 to 288 | 46.0 to 49.8 | 61.0 to 71.4 | 48.5 |
-
-The typical-corner conversion sequence (`make convert`) gives these held outputs against the zero-charge
-output plus Q/Cf, with Cf measured at the corner on a second feedback instance (99.96 fF at tt):
+The typical-corner conversion sequence (`make convert`) gives these held outputs, read at the end of the
+next reset, against the zero-charge output plus Q/Cf, with Cf measured at the corner on a second feedback
+instance (99.96 fF at tt):
 
 | Charge, fC | Held, V | Expected, V |
 |---|---|---|
-| 0 | 0.30127 | 0.30127 |
-| 16.0 | 0.46072 | 0.46076 |
-| 29.5 | 0.59602 | 0.59598 |
-| 44.1 | 0.74235 | 0.74223 |
-| 60.3 | 0.90495 | 0.90476 |
-| 0 | 0.30159 | 0.30128 |
+| 0 | 0.30074 | 0.30074 |
+| 15.9 | 0.46016 | 0.46027 |
+| 29.5 | 0.59540 | 0.59555 |
+| 44.1 | 0.74164 | 0.74183 |
+| 60.3 | 0.90414 | 0.90440 |
+| 0 | 0.30073 | 0.30074 |
+| 106.7 | 1.36789 | 1.36829 |
+| 0 | 0.30073 | 0.30074 |
+
+Records too long for CI, each a make target whose result is written down with its run:
+
+- `make crossings`: each block's shortest bench and the settling bench at ten crossings of the ranges, on
+  schematics (doc/crossings.rst). Settling stays between 10.8 and 15.2 ns, and the own row of 0.03% at
+  15 ns misses at the hot 3.0 V crossings and at ss with best-case passives, where the main settling ends
+  about 1 ns later. Those crossings are listed in signoff/pending.
+- `make compare`: M16 against a fixed rppd at its typical value, on schematics (doc/compare.rst). The
+  fixed resistor does as well on phase margin (spread 4.5 against 4.9 deg over thirteen corners); M16
+  settles 0.03 to 0.72 ns faster at twelve of them and 0.55 ns slower at slow.
+- `make offset300`: 300 mismatch samples at tt on the extracted blocks (doc/offset.rst): mean -0.04 mV,
+  sigma 1.58 mV, worst -5.83 mV.
 
 ## Getting started
 
-On a machine with the project's image (ngspice 45, Icarus Verilog, signoff and the IHP SG13G2 kit under
-PDK_ROOT), two commands cover everything:
+On a machine with the project's image (ngspice 45, Icarus Verilog, KLayout, signoff and the IHP SG13G2
+kit under PDK_ROOT), two commands cover everything:
 
 ```
 make convert    # typical-corner conversion sequence, held outputs against Q/Cf
-make test       # measurement tests, then signoff run on every configuration (what .ci/run calls)
+make test       # unit tests, the kit-rule measurement, then signoff run on every configuration (.ci/run)
 ```
 
-Both build the sequencer for d_cosim first (build/rtl/sequencer.vvp). `make test` prints signoff/pending
-before the sign-off, and fails unless each configuration ends `SIGNOFF PASS` or `SIGNOFF OPEN`.
+`make test` builds the sequencer for d_cosim, the node list of the device-voltage measurement and the
+drawn blocks (build/gds), prints signoff/pending before the sign-off, and fails unless each configuration
+ends `SIGNOFF PASS` or `SIGNOFF OPEN`. `make layout` draws the blocks and renews doc/layout/*.png, and
+`make kitrules` measures them.
 
 ## Blocks
 
@@ -90,18 +118,35 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 | Block | Ports | Contents |
 |---|---|---|
 | bias | vdda vssa vbp | constant-gm core MB1/MB2 (1:4) with an rppd of about 6.9 kohm, cascoded MB2, PMOS mirror MB3/MB4, start-up that injects into vbn only while the core is off; 20 uA per branch at tt |
-| ota | vdda vssa inp inn out vbp x cz | PMOS pair M1/M2 (48/0.8 um) on a 160 uA tail, NMOS mirror M3/M4, NMOS common source M7 (120/0.6 um), cascoded PMOS load M6/M6c (300 uA) biased from a local 10 uA diode stack, Cc 0.45 pF cap_cmim from out to cz |
-| nuller | vdda vssa vbp x cz | triode M16 from x to cz, replica diode M13 at M7's current density with diode M12 stacked on it, 30 uA PMOS source from vbp |
-| feedback | vdda vssa sum out bl rst rstb hold holdb | Cf 100 fF cap_cmim, reset TG across Cf, hold TG from bl to sum, dummy switches at sum, TG wells at the gate-drive rail |
-| levelshift | vdda vddd vssa in out outb | latch shifter and drivers on a rail about 0.8 V below vdda, so no device sees more than 3.3 V at vdda = 3.6 V |
-| colamp | vdda vddd vssa vref bl out rst_ph hold_ph | the five blocks above with two level shifters and estimated wire loads (cparasitic) |
-| sequencer (rtl/sequencer.sv) | clk rst_n start int_cycles[3:0] rst_ph int_ph hold_ph adc_track | reset 5, gap 1, integrate int_cycles (at least 4), gap 1, hold 3, idle 1 cycles; waits in reset while start is low; registered outputs |
+| ota | vdda vssa inp inn out vbp x cz vbp6 | PMOS pair M1/M2 (48/0.8 um) in an n-well on their common source, 160 uA tail M5; NMOS mirror M3/M4 (80/2 um) with wide-swing cascodes M3c/M4c; NMOS common source M7 (120/0.6 um); cascoded PMOS load M6/M6c (300 uA, 0.5 um long) biased from a local 30 uA stack (vbp6, vbpc), M6c's well on its own source; Cc 0.32 pF cap_cmim from out to cz |
+| nuller | vdda vssa vbp vbp6 x cz out | triode M16 (10/0.6 um) from x to cz; replica finger M13 at M7's current density with its drain held at the output level by the cascode M15 and the follower M18; diode M12 stacked on M13 with its gate on M16's gate; 30 uA source M14 from vbp; start-up devices M17c and M19 |
+| feedback | vdda vssa sum out bl rst rstb hold holdb nw nwh | Cf 100 fF cap_cmim, reset TG (4 um NMOS) and hold TG with dummy switches at sum, switch wells on the shifter rails |
+| levelshift | vdda vddd vssa in out outb vhi | latch shifter and drivers on a rail vhi about 0.85 V below vdda, so no device sees more than 3.3 V at vdda = 3.6 V; its rail is a port for the switch wells |
+| colamp | vdda vddd vssa vref bl out rst_ph hold_ph | the five blocks above with two level shifters and estimated wire loads (cparasitic) for the undrawn wiring |
+| sequencer (rtl/sequencer.sv) | clk rst_n start int_cycles[3:0] rst_ph int_ph hold_ph adc_track | reset 5, two gap cycles, integrate int_cycles (at least 4), gap 1, hold 3, idle 1 cycles; waits in reset while start is low; registered outputs |
 
-The ports are those of the plan. Two choices differ from the plan's first numbers. The tail carries 160 uA
-rather than 80 uA, for gm1 near 0.5 mS with a smaller input pair (less capacitance at sum, so a higher
-feedback factor). M6 is cascoded and biased from a local diode stack rather than straight from vbp, because
-the output step coupled through M6's gate into the bias line and left a settling tail
-(doc/failures/ota-bias-line-kick.md).
+The nuller's ports carry the output and vbp6 because its replica sits at the output level and its
+follower hangs on the output stage's local line. The ADC switch (adc_track) is open through idle and the
+whole reset, and closes one whole cycle after rst_ph falls, so a nominal conversion takes 19 cycles.
+
+## Layout
+
+layout/draw.py is one klayout.db script that draws the OTA, the nuller and the bias from the kit's
+SG13_dev PCells into build/gds, with a small picture of each in doc/layout. GDS is built by `make layout`
+and never committed.
+
+| Block | Size, um | Matching |
+|---|---|---|
+| ota | 56.1 x 48.1 | input pair as a two-row common centroid (A B B A over B A A B) with dummies, M3/M4 and M3c/M4c interdigitated with dummies, M7 in one row of 12 um fingers along the east edge |
+| nuller | 14.7 x 15.1 | M13 on the west edge in M7's orientation, so it sits beside M7 when the nuller abuts the OTA; M12 beside M16; M15 next to M13 |
+| bias | 30.2 x 39.3 | MB1/MB2 in one row D B B A B B D on a common centroid, MB3/MB4 side by side |
+
+Each drawn block has a configuration of kind analog (signoff/bias.toml, ota.toml, nuller.toml) with the
+kit's KLayout DRC, LVS against its schematic, capacitance extraction and one row on the block alone. The
+main configuration names their layouts too, so every bench there simulates the three extracted netlists
+together. layout/kitrules.py is the project's own measurement of two kit rules on the drawn GDS: every
+part of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside wide
+Metal1 to Metal5 and TopMetal2 lines; `make kitrules` runs it on every block and fails on any violation.
 
 ## Testbenches
 
@@ -110,32 +155,42 @@ benches/column.inc. In them the sequencer runs as RTL in Icarus through ngspice'
 bridge delays, and its outputs drive kit buffers (sg13g2_buf_2) on vddd, so only transistors drive the
 level shifters. The synthesised-netlist fallback is not used. The charge source is a degenerated NMOS
 sink gated for 2 ns after int_ph rises, driven through 2 kohm with 0.5 ns edges, so it gives no charge
-back. Every deck measures the charge it delivered, and each deck judged against Q/Cf measures Cf at its own
-corner on a second feedback instance whose output is ramped over the signal range with both switches open.
-The ADC is a 300 ohm switch into 1 pF, preset to 0.6 V while open. The whole-column decks start from zero
-supplies, which ngspice solves only through its transient fallback for the operating point, and then ramp
-both supplies in 50 ns, so the bias, the shifter latches and the sequencer start as on a real power-up.
+back, and its charge is read by a charge meter (the sense current copied into 1 pF). Every deck judged
+against Q/Cf measures Cf at its own corner on a second feedback instance. The ADC is a 300 ohm switch
+into 1 pF; its capacitor keeps the sample until the end of the next reset, where the decks read it, and
+is then preset to a residue during the first gap cycle. The whole-column decks start from zero supplies,
+which ngspice solves only through its transient fallback for the operating point, and then ramp both
+supplies in 50 ns, so the bias, the shifter latches and the sequencer start as on a real power-up.
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| convert | whole column, conversions of 0, 15, 30, 45, 60 and 0 fC | error_pct, power_mw, zero_offset_mv, cf_ff |
-| settle | whole column, one conversion of about 0.4 V·Cf with int_cycles = 15 | settling_ns, step_mv |
-| gain | whole column, 6 to 66 fC rising then falling (outputs 0.3 to 0.9 V at slow) | gain_error_pct for each order |
-| loop | bias, ota, nuller, feedback and two level shifters, Middlebrook double injection at the OTA output | phase_margin_deg, ugf_mhz, dc_gain_db, zero_mhz, p2_mhz at 0.3, 0.6, 0.9 V; pm_reset_deg |
-| offset | bias, ota, nuller in unity gain at 0.3 V after a supply ramp, 30 mismatch samples | offset_mv |
-| startup | bias with mirror loads like the OTA's, 10 ns and 10 us supply ramps | startup_us, tail_ua |
-| shifter | kit buffers, two level shifters and the feedback cell | reset_open_ns, reset_close_ns, stress_v |
+| convert | whole column, conversions of 0, 15, 30, 45, 60, 0, 100 and 0 fC, ADC preset to 0 V and 0.9 V in turn | error_pct, overload_pct, injection_mv, power_mw, stress_v, forward_v, cf_ff |
+| settle | whole column, a zero-charge conversion, then one of 400 mV·Cf with int_cycles = 15; the sink level is set during start-up from a copy of the sink fired into a held bitline | settling_ns, step_mv, tail_pct |
+| gain | whole column, 0 to 66 fC rising then falling (outputs 0.3 to 0.9 V at slow) | gain_error_pct for each order |
+| loop | bias, ota, nuller, feedback and two level shifters, Middlebrook double injection at the OTA output, integrate at 0.3, 0.6 and 0.9 V with the ADC load, reset without it | phase_margin_deg (worst output), pm_reset_deg, ugf_mhz, loop_gain_db |
+| operating | the loop's circuit at its operating points (schematics) | rc_gm7 at each output, rc_gm7_spread_pct, m1_margin_mv, zero and p2 estimates |
+| offset | bias, ota, nuller in unity gain at 0.3 V after a supply ramp | offset_mv |
+| startup | bias with the OTA and nuller as loads, 10 ns and 10 us supply ramps | startup_us, supply_ua |
+| shifter | kit buffers, two level shifters and the feedback cell | reset_open_ns, reset_close_ns |
+| bias, ota, nuller | each drawn block alone, for its own configuration | startup_us, dc_gain_db, r16_kohm |
 
 Figures that need more than one ngspice measure are computed by benches/measure.py, run as each bench's
-post step. Its tests (tests/test_measure.py, `make unit`) feed it signals with known answers, unequal cases
-in both orders, and missing or garbled inputs, which must fail.
+post step; the device-voltage measurement reads the convert bench's rawfile and walks every device of the
+column from the cells (`make stress` writes the node list that the deck saves). benches/tabulate.py
+gathers the tables of the longer records. Their tests (tests/, `make unit`) feed them signals with known
+answers, unequal cases in both orders, and missing or garbled inputs, which must fail.
 
-The planted circuit fault tests/faults/nuller_gate_on_lower_diode.patch ties M16's gate to the top of M13,
-which turns the nulling resistor off. signoff plants it in a copy and requires the phase_margin row to fail.
+Planted faults, each a patch applied to a copy:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| M16 netlisted and drawn 1 um wide instead of 10 um | tests/faults/nuller_m16_width.patch | phase_margin (main configuration) |
+| a missing via from one pair unit's drain to its strap | tests/faults/ota_pair_drain_via.patch | lvs (signoff/ota.toml) |
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the drawn and extracted OTA, nuller and bias, the
-real-number model, the logic bench and reset test, the OpenROAD flow, the datasheet, and the planted
-faults still to come. doc/design_review.rst holds the review of the plan and the test or run that covers
-each finding. doc/failures/ keeps a short note on each design failure met so far.
+signoff/pending lists what is not met or not built: the real-number model, the logic bench and reset
+test, the OpenROAD flow, the datasheet with its noise estimate, the planted faults still to come, and two
+results outside the rows' corners (the settling tail at five crossings and the injection at tt with vdda at
+3.6 V). doc/design_review.rst holds the review of the plan and of the first circuit with the row or run
+that covers each finding. doc/failures/ keeps a short note on each design failure met so far.

@@ -4,4 +4,4 @@ To make M16 follow M7's drain-induced shift, we first put the source of the repl
 
 The loop bench lost 9 deg of phase margin in integrate (75 to 66 deg at tt) and 9 deg in reset, and the settling bench showed an 11% overshoot with a 5 ns ringing period. The gate node of M16 and M12 moved with x, so its capacitance was charged from x through M12 and added to the first-stage load, and x's large swing during slewing moved it too.
 
-M12 is back on the top of a separate replica finger M13. M13's drain is held at the output level by the cascode M15, whose gate comes from the follower M18 on out, so the replica still sees M7's drain voltage up to an output of about 0.65 V. RC·gm7 now moves by at most 1.4% over outputs of 0.3 to 0.9 V at tt, slow and fast, against 8% with M13 diode-connected.
+M12 is back on the top of a separate replica finger M13. M13's drain is held at the output level by the cascode M15, whose gate comes from the follower M18 on out, so the replica still sees M7's drain voltage up to an output of about 0.65 V. The operating-point bench now gives RC·gm7 within 1.1% of its mean over outputs of 0.3 to 0.9 V at tt, slow and fast, against 4% with M13 diode-connected.
