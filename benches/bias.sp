@@ -1,4 +1,4 @@
-bias block start-up from a supply ramp of 10 ns and of 10 us, mirror loads as in the OTA
+bias block start-up from a supply ramp of 10 ns and of 10 us, into three PMOS mirror loads on vbp
 .param vdd=3.3 vddd=1.2
 
 * SUPPLIES

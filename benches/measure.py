@@ -401,7 +401,7 @@ def report_startup(folder):
     lines = []
     for ramp in ("fast", "slow"):
         seconds, current = startup_time(read_columns(folder / f"startup_{ramp}.txt", 2))
-        lines += [f"startup_us = {seconds * 1e6:.6g}", f"supply_ua = {current * 1e6:.6g}"]
+        lines += [f"startup_us = {seconds * 1e6:.6g}", f"final_ua = {current * 1e6:.6g}"]
     return lines
 
 

@@ -8,8 +8,9 @@ prasettle settle: a zero-charge conversion, then one of a 400 mV step, with 15-c
 * CHARGE
 * The first conversion carries no charge and gives the output's zero level. The sink level for the second
 * is set while the first runs, so that its step is 400 mV on this corner's Cf. A copy of the sink into a
-* bitline held at 0.3 V is fired three times, at levels 1.5 V and 1.8 V and then at the level interpolated
-* between them, and the real sink gets the level that a secant through the last two gives.
+* bitline held at 0.3 V is fired three times, at levels 1.5 V and 1.8 V and then at the level that a line
+* through those two gives for the target. The real sink gets one more step from the third shot along that
+* line's slope.
 vlevel level 0 0
 vadc_preset adc_preset 0 0.6
 vcal_level cal_level 0 1.5

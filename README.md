@@ -170,7 +170,7 @@ supplies in 50 ns, so the bias, the shifter latches and the sequencer start as o
 | loop | bias, ota, nuller, feedback and two level shifters, Middlebrook double injection at the OTA output, integrate at 0.3, 0.6 and 0.9 V with the ADC load, reset without it | phase_margin_deg (worst output), pm_reset_deg, ugf_mhz, loop_gain_db |
 | operating | the loop's circuit at its operating points (schematics) | rc_gm7 at each output, rc_gm7_spread_pct, m1_margin_mv, zero and p2 estimates |
 | offset | bias, ota, nuller in unity gain at 0.3 V after a supply ramp | offset_mv |
-| startup | bias with the OTA and nuller as loads, 10 ns and 10 us supply ramps | startup_us, supply_ua |
+| startup | bias with the OTA and nuller as loads, 10 ns and 10 us supply ramps | startup_us, final_ua |
 | shifter | kit buffers, two level shifters and the feedback cell | reset_open_ns, reset_close_ns |
 | bias, ota, nuller | each drawn block alone, for its own configuration | startup_us, dc_gain_db, r16_kohm |
 
