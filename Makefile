@@ -3,7 +3,7 @@ RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
 DRAWN := bias ota nuller
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl stress layout kitrules test unit signoff convert crossings compare offset300 clean
+.PHONY: all rtl stress layout kitrules test unit model-verilator signoff convert model logic flow flow-png plots crossings compare offset300 clean
 
 all: rtl stress layout
 
@@ -31,7 +31,7 @@ kitrules: layout
 	python3 layout/kitrules.py $(DRAWN:%=build/gds/%.gds)
 
 # Project tests, then the whole sign-off on every configuration
-test: unit kitrules signoff
+test: unit kitrules model-verilator signoff
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
@@ -44,10 +44,51 @@ signoff: rtl stress layout
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
 	done
 
+# The model in Verilator, one conversion
+model-verilator:
+	rm -rf build/model-verilator
+	verilator --binary --timing -j 2 --top-module model_tb -Mdir build/model-verilator -o model_tb \
+	  tb/model_tb.sv model/colamp_model.sv
+	build/model-verilator/model_tb
+
+# Model parameters, the model and the transistors on the settling bench, at the typical corner
+model: rtl
+	signoff sim $(CONFIG) model --corner tt
+
+# Sequencer bench around the model and the reset test, in Icarus
+logic:
+	python3 tb/run.py
+
+# Sequencer through the stock OpenROAD flow into build/flow, with its three figures
+FLOW_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
+
+flow:
+	bash flow/run.sh
+
+$(FLOW_GDS): rtl/sequencer.sv flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl) flow/run.sh flow/report.py
+	bash flow/run.sh
+
+# Committed picture of the routed sequencer
+flow-png: $(FLOW_GDS)
+	$(KLAYOUT) -r flow/picture.py -rd gds=$(FLOW_GDS) -rd png=doc/layout/sequencer.png
+
 # Typical-corner conversion sequence, held outputs against the zero-charge output plus Q/Cf
 convert: rtl stress
 	signoff sim $(CONFIG) convert --corner tt
 	grep -v '^charge_fc' build/signoff/prasettle.sim.convert/spec/convert/tt/post.log
+
+# Datasheet curves: settle, loop and convert at tt, slow and fast and the offset samples, drawn into doc/plots
+# --corner puts every row of these benches at all three corners, so a row held at typical alone (power)
+# misses at fast and sim exits non-zero. plots.py then checks every run file that it reads.
+PLOT_SAMPLES := 30
+
+plots: rtl stress layout
+	rm -rf build/plots && mkdir -p build/plots
+	signoff sim $(CONFIG) settle loop convert --corner tt,slow,fast -j 2 --out build/plots/corners > build/plots/corners.txt 2>&1 \
+	  || echo "signoff sim of settle, loop and convert exited non-zero (a row missed or a run failed), see build/plots/corners.txt"
+	signoff sim $(CONFIG) offset --corner tt --samples $(PLOT_SAMPLES) -j 2 --out build/plots/offset > build/plots/offset.txt 2>&1 \
+	  || echo "signoff sim of offset exited non-zero (a row missed or a run failed), see build/plots/offset.txt"
+	python3 doc/plots/plots.py --runs build/plots --samples $(PLOT_SAMPLES)
 
 # LONGER SWEEPS
 # Each run has its own folder; tabulate.py fails on any run that left no value, so a failed run is seen.

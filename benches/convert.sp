@@ -23,7 +23,7 @@ vpreset adc_preset 0 pwl(0 0 450n 0 450.1n 0.9 545n 0.9 545.1n 0 640n 0 640.1n 0
 * The list is generated from the cells by benches/measure.py save-lines (make stress).
 .include ../build/stress/convert.inc
 
-.save v(out) v(adc) v(rst_ph) v(hold_ph) v(vddd) v(qmeter) i(vvdda) i(vmeter_sum) v(meter_out)
+.save v(out) v(adc) v(rst_ph) v(hold_ph) v(int_ph) v(vddd) v(qmeter) i(vvdda) i(vmeter_sum) v(meter_out)
 
 .control
 tran 20p 1190n
@@ -80,6 +80,44 @@ meas tran meter_low find v(meter_out) at=120n
 meas tran meter_high find v(meter_out) at=280n
 let meter_slope = (meter_high - meter_low) / 160n
 print meter_slope
+
+* SUPPLY BY PHASE
+* The same four conversions, with the current counted only while the phase's own signal is high, so the
+* gaps between phases belong to none of them. Hold includes the idle cycle.
+let draw_ua = -i(vvdda) * 1e6
+let reset_on = v(rst_ph) gt half
+let integrate_on = v(int_ph) gt half
+let hold_on = v(hold_ph) gt half
+let reset_draw = draw_ua * reset_on
+let integrate_draw = draw_ua * integrate_on
+let hold_draw = draw_ua * hold_on
+meas tran supply_volts avg v(vdda) from=$&supply_from to=$&supply_to
+meas tran reset_share avg reset_on from=$&supply_from to=$&supply_to
+meas tran integrate_share avg integrate_on from=$&supply_from to=$&supply_to
+meas tran hold_share avg hold_on from=$&supply_from to=$&supply_to
+meas tran reset_mean avg reset_draw from=$&supply_from to=$&supply_to
+meas tran integrate_mean avg integrate_draw from=$&supply_from to=$&supply_to
+meas tran hold_mean avg hold_draw from=$&supply_from to=$&supply_to
+let current_reset_ua = reset_mean / reset_share
+let current_integrate_ua = integrate_mean / integrate_share
+let current_hold_ua = hold_mean / hold_share
+let power_reset_mw = current_reset_ua * supply_volts * 1e-3
+let power_integrate_mw = current_integrate_ua * supply_volts * 1e-3
+let power_hold_mw = current_hold_ua * supply_volts * 1e-3
+print current_reset_ua current_integrate_ua current_hold_ua
+print power_reset_mw power_integrate_mw power_hold_mw
+
+* BITLINE SWING
+* Distance of the bitline from vref while the 60 fC conversion integrates, which spans its transfer.
+meas tran swing_from when v(int_ph)=$&half rise=5
+meas tran swing_to when v(int_ph)=$&half fall=5
+let bl_offset = v(bl) - v(vref)
+let bl_distance = abs(bl_offset)
+meas tran bl_lowest min bl_offset from=$&swing_from to=$&swing_to
+meas tran bl_farthest max bl_distance from=$&swing_from to=$&swing_to
+let bl_low_mv = bl_lowest * 1e3
+let bl_swing_mv = bl_farthest * 1e3
+print bl_low_mv bl_swing_mv
 quit
 .endc
 .end

@@ -1,0 +1,450 @@
+prasettle column amplifier
+==========================
+
+prasettle is the column sense amplifier of a charge-domain compute-in-memory macro in IHP SG13G2. A
+two-stage Miller OTA with a 100 fF cap_cmim feedback capacitor integrates up to 60 fC of bitline charge
+and holds the result between 0.3 and 0.9 V for the column ADC. It settles to 0.1% of a 400 mV step in
+about 13 ns at every corner. The nulling resistor of the Miller compensation is a triode NMOS (M16)
+whose gate comes from a replica of the second-stage driver, so the left-half-plane zero follows the
+second-stage pole over process, supply and temperature. The analog blocks are sg13_hv devices on a 3.0
+to 3.6 V supply (vdda), and the sequencer is synthesisable SystemVerilog on the 1.08 to 1.32 V logic
+supply (vddd).
+
+The OTA, the nuller and the bias are drawn by layout/draw.py and simulated from their extracted layouts
+(capacitance). The feedback cell and the level shifters are schematics with estimated wire loads.
+
+Specification
+-------------
+
+The figures below are from ``signoff run signoff/prasettle.toml``, as ``make test`` and .ci/run make it on
+this revision, unless a row names another run. "Extracted" means that the OTA, nuller and bias are their
+extracted layouts in the whole column. The three corners are tt (3.3 V, 27 C, vddd 1.2 V), slow (ss,
+3.0 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 3.6 V, 100 C, best-case passives, vddd
+1.32 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 22 12 10 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - View
+     - Run
+   * - Conversion error, % of full scale, typical
+     - ≤ 0.5
+     - 0.043
+     - tt
+     - extracted
+     - convert
+   * - Conversion error, % of full scale
+     - ≤ 0.5
+     - 0.161
+     - fast (worst)
+     - extracted
+     - convert
+   * - Analog supply power, mW
+     - ≤ 2.2
+     - 1.995
+     - tt
+     - extracted
+     - convert
+   * - 0.1% settling of a 400 mV step, ns
+     - ≤ 30
+     - 13.78
+     - fast (worst)
+     - extracted
+     - settle
+   * - Same, stretch, ns
+     - ≤ 20
+     - 13.78
+     - fast (worst)
+     - extracted
+     - settle
+   * - Phase margin in integrate, deg
+     - ≥ 55
+     - 71.8
+     - fast (worst)
+     - extracted
+     - loop
+   * - Phase-margin spread over corners, deg
+     - ≤ 12 (stretch 6)
+     - 4.5
+     - tt, slow, fast
+     - extracted
+     - loop
+   * - Gain error, outputs 0.3 to 0.9 V, %
+     - ≤ 0.3
+     - 0.024
+     - slow
+     - extracted
+     - gain
+   * - Input offset, sigma of 30 samples, mV
+     - ≤ 4
+     - 2.20
+     - tt
+     - extracted
+     - offset
+   * - Bias start-up after 10 ns and 10 us ramps, us
+     - ≤ 2
+     - 0.066
+     - slow (worst)
+     - extracted
+     - startup
+   * - Model against transistors on settling time, %
+     - ≤ 15
+     - 6.5
+     - tt (worst)
+     - model and extracted
+     - model
+   * - Failed checks of the sequencer bench
+     - 0
+     - 0
+     - once
+     - model and RTL
+     - logic
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - once
+     - RTL
+     - logic
+   * - Routing and antenna violations of the sequencer
+     - 0
+     - 0
+     - once
+     - routed layout
+     - flow
+   * - Setup slack at 200 MHz, slow and fast, 5% derate, ns
+     - ≥ 0
+     - 2.461
+     - slow and fast
+     - routed layout
+     - flow
+   * - Hold slack, slow and fast, 5% derate, ns
+     - ≥ 0
+     - 0.080
+     - slow and fast
+     - routed layout
+     - flow
+
+The specification asks for the offset on schematic mismatch. The row runs on the extracted blocks, where
+every drawn finger draws its own mismatch. The same 30 samples give 2.20 mV on either view, and 300
+samples give 1.58 mV (doc/offset.rst).
+
+The design's own rows, from the design review, all hold at tt, slow and fast in the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14 12
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Held zero-charge output less the output at reset, mV
+     - ±1
+     - +0.83
+     - -0.83
+     - -0.52
+   * - Systematic input offset, mV
+     - ±0.5
+     - 0.08
+     - 0.10
+     - 0.18
+   * - 0 fC after 100 fC, % of full scale
+     - ≤ 0.1
+     - 0.0004
+     - 0.0034
+     - 0.0039
+   * - Largest voltage across any device, V
+     - ≤ 3.3
+     - 2.87
+     - 2.83
+     - 2.96
+   * - Largest junction forward bias, V
+     - ≤ 0.3
+     - 0.23
+     - 0.18
+     - 0.27
+   * - Error from 15 ns on, % of the step
+     - ≤ 0.03
+     - 0.021
+     - 0.025
+     - 0.022
+   * - Phase margin in reset, deg
+     - ≥ 55
+     - 69.6
+     - 72.7
+     - 65.0
+   * - Reset switch open after rst_ph falls, ns
+     - ≤ 3
+     - 0.84
+     - 1.12
+     - 0.78
+   * - Feedback capacitor as the model takes it, fF
+     - 88 to 112
+     - 99.96
+     - 109.8
+     - 90.1
+
+At ss, 0 C with vdda at 3.6 V and vddd at 1.08 V the conversion error is 0.021%, the largest device
+voltage 3.15 V, the largest forward bias 0.20 V and the reset switch opens 1.02 ns after rst_ph falls.
+The operating-point rows (signoff/operating.toml, schematics) hold RC·gm7 within ±1.1% over outputs of
+0.3 to 0.9 V at each corner, and M1 at least 146 mV from the edge of saturation.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdda
+     - supply
+     - analog supply, 3.0 to 3.6 V
+   * - vddd
+     - supply
+     - logic supply, 1.08 to 1.32 V, for the level shifters' inputs
+   * - vssa
+     - supply
+     - ground
+   * - vref
+     - input
+     - virtual-ground reference, 0.3 V, from a buffer of about 1 kohm output impedance
+   * - bl
+     - input
+     - column bitline, 100 fF; charge taken from it raises out
+   * - out
+     - output
+     - held output, 0.3 to 0.9 V for 0 to 60 fC, into the ADC's 1 pF through its switch
+   * - rst_ph, hold_ph
+     - input
+     - reset and hold phases from the sequencer, vddd levels
+
+The sequencer (rtl/sequencer.sv) has the inputs clk (200 MHz), rst_n (asynchronous, active low), start
+and int_cycles[3:0], and the registered outputs rst_ph, int_ph, hold_ph and adc_track.
+
+Phases
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - rst_ph
+     - int_ph
+     - hold_ph
+     - adc_track
+   * - reset
+     - 5, longer while start is low
+     - 1
+     - 0
+     - 0
+     - 0
+   * - gap
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - gap
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+   * - integrate
+     - int_cycles, at least 4
+     - 0
+     - 1
+     - 0
+     - 1
+   * - gap
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+   * - hold
+     - 3
+     - 0
+     - 0
+     - 1
+     - 1
+   * - idle
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+
+A nominal conversion (int_cycles = 7) takes 19 cycles, 95 ns. The array starts its charge transfer on the
+rising int_ph and may give charge back only once hold_ph has risen. The ADC samples when adc_track falls
+and converts while its switch is open, through idle and the whole reset.
+
+Curves
+------
+
+Settling of the 400 mV step at the three corners, extracted blocks (settle bench):
+
+.. image:: plots/settling.png
+
+Loop gain in integrate at outputs of 0.3, 0.6 and 0.9 V, and in reset (loop bench):
+
+.. image:: plots/loop.png
+
+Conversion error over charge (convert bench):
+
+.. image:: plots/conversion.png
+
+Input offset over the 30 samples of the offset row:
+
+.. image:: plots/offset.png
+
+The plots are made by ``make plots``, which reruns the benches with ``signoff sim`` into build/plots
+and draws them with doc/plots/plots.py.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size, um
+   * - ota
+     - 56.1 x 48.1
+   * - nuller
+     - 14.7 x 15.1
+   * - bias
+     - 30.2 x 39.3
+   * - sequencer (routed)
+     - 145.4 x 147.4 die, 105 x 102 core
+
+.. image:: layout/ota.png
+.. image:: layout/nuller.png
+.. image:: layout/bias.png
+.. image:: layout/sequencer.png
+
+Power by phase
+--------------
+
+The convert bench averages the analog supply over four whole conversions and, in the same run, over the
+time that each phase signal is high (the gap cycles count in none of them; hold includes idle). The
+amplifier is class A, so the draw hardly changes with the phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - tt, mW
+     - slow, mW
+     - fast, mW
+   * - reset
+     - 2.012
+     - 1.479
+     - 3.083
+   * - integrate
+     - 1.979
+     - 1.454
+     - 3.038
+   * - hold and idle
+     - 1.995
+     - 1.466
+     - 3.059
+   * - whole conversion (row power)
+     - 1.995
+     - 1.466
+     - 3.060
+
+The specification's 2.2 mW holds at tt. The fast corner's 3.06 mW comes from its 3.6 V supply and the
+constant-gm currents, which rise as the mobility falls at 100 C and the rppd falls at best-case
+passives.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the held output's
+noise is an estimate from .noise (benches/noise.sp, bench noise, extracted blocks). Two stationary runs
+are added in power as uncorrelated:
+
+- the noise that the summing node's island keeps when the reset switch opens, taken in the reset
+  configuration and carried to the output by the island's charge, (1 - β)/β·v(sum) plus the voltage
+  across the switch, with 1/β = 2.46 taken from the circuit as the gain from vref to out;
+- the noise of the integrate loop at the ADC's capacitor, at outputs of 0.3, 0.6 and 0.9 V, the worst of
+  the three.
+
+Both are integrated from 1 kHz to 10 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, uV rms
+     - tt
+     - slow
+     - fast
+   * - reset sample
+     - 755
+     - 653
+     - 914
+   * - integrate loop
+     - 521
+     - 465
+     - 638
+   * - held output
+     - 917
+     - 802
+     - 1115
+
+The design's budget was 0.5 to 0.76 mV at tt and counted only kT/C for the reset part (about 0.35 mV).
+In reset the loop's crossover is near 190 MHz, and the OTA's own wideband noise is sampled onto the
+island as well. In integrate, the per-source lines of a hand run at tt put about 430 uV on the OTA, 230 uV
+on the bias through vbp and 100 uV on the nuller. The estimate is
+0.92 mV at tt, 0.15% of full scale, and is listed in signoff/pending against that budget. The slow and
+fast figures come from the same deck run by ``signoff sim`` at those corners; the row output_noise
+prints the tt figure in every sign-off.
+
+Nulling resistor against a fixed rppd
+-------------------------------------
+
+``make compare`` runs the loop and settling benches on schematics at the three corners and ten
+crossings, once with M16 and its replica and once with a fixed rppd at M16's typical resistance
+(doc/compare.rst). The fixed rppd does as well on phase margin. Its spread over thirteen corners is 4.5
+deg against 4.9 deg for M16, and its margins lie within 0.7 deg of M16's, because under the constant-gm
+bias gm7 scales as 1/RB and the rppd follows RB through the resistor corner. M16 settles 0.03 to 0.72 ns
+faster at twelve of the thirteen corners and 0.55 ns slower at slow. The replica's advantage is the
+tracking of M7's drain voltage over the output range (RC·gm7 within ±1.1% over 0.3 to 0.9 V), which the
+fixed resistor cannot follow.
+
+Limits for the array
+--------------------
+
+- Charge must arrive within the integrate phase and at most 60 fC a conversion for the 0.3 to 0.9 V
+  output. An overload of 100 fC is recovered by the next conversion (0.004% of full scale).
+- The bitline moves away from vref while the charge arrives, because the loop cannot follow the 2 ns
+  transfer at once. At 60 fC over the bench's 2 ns window it falls 172, 162 and 181 mV below vref at tt,
+  slow and fast (convert bench, bl_low_mv). A scratch run at tt with a 0.5 ns window took it 209 mV
+  below vref. An array whose cells need a steadier bitline must spread its charge over the window.
+- The ADC has at least 7 cycles (35 ns) between samples at the nominal clock. A slower ADC holds start
+  low until it is done; the sequencer then waits in reset with the ADC switch open, and the sample is
+  never overwritten (logic bench).
+- An array that gives charge back must do so after hold_ph has risen, never on the falling int_ph.
+
+Not characterised
+-----------------
+
+- Periodic noise. ngspice has no periodic noise analysis, so the held output's noise is an estimate from
+  .noise.
+- The feedback cell, the level shifters and the column's wiring are not drawn. Their parasitics are
+  estimates (cparasitic), and the column is not extracted as a whole.
+- Mismatch at corners other than tt, and mismatch of the feedback cell's switches and dummies.
+- Supply rejection, and supply ramps of the whole column other than the benches' 50 ns.
+- Many columns sharing one bias, which is later work.
+- The model's large-signal settling (doc/model.rst) and the ADC switch's kick, which the model leaves
+  out.

@@ -24,8 +24,9 @@ supply (vdda). The sequencer is synthesisable SystemVerilog on the 1.08 to 1.32 
 ```
 
 Only a last line of `SIGNOFF PASS` from `signoff run` signs the design off. signoff is a tool that the
-project needs; it is installed with the machine image and is not part of this repository. Today the main
-configuration ends `SIGNOFF OPEN`, because the parts listed in signoff/pending are not built yet.
+project needs; it is installed with the machine image and is not part of this repository. Every part of
+the specification is built. signoff/pending lists what is still short of the design's own aims and
+budgets, and none of it is a row of the specification. doc/datasheet.rst is the product's datasheet.
 
 ## Results
 
@@ -34,7 +35,8 @@ extracted layouts (capacitance), simulated together on the column with the feedb
 shifters, which are schematics with estimated wire loads. The table is the `signoff run` of `make test`
 on this revision; the main configuration is signoff/prasettle.toml, the operating-point rows are in
 signoff/operating.toml (schematics, because they read device parameters), and the drawn blocks have
-configurations of their own. There is no real-number model yet.
+configurations of their own. The model, logic and flow rows come from their command benches in the same
+run; the model is simulated against the column with the extracted blocks.
 
 | Row | Limit | tt | slow | fast | View | Bench |
 |---|---|---|---|---|---|---|
@@ -57,6 +59,13 @@ configurations of their own. There is no real-number model yet.
 | Settling step, mV | 400 ±4 (own) | 399.3 | 399.4 | 402.8 | extracted | settle |
 | Error from 15 ns on, % of the step | ≤ 0.03 (own) | 0.021 | 0.025 | 0.022 | extracted | settle |
 | Phase margin in reset, deg | ≥ 55 (own) | 69.6 | 72.7 | 65.0 | extracted | loop |
+| Model against transistors on settling time, % | ≤ 15 | 6.5 | 4.8 | 0.6 | model and extracted | model |
+| Feedback capacitor as the model takes it, fF | 88 to 112 (own) | 99.96 | 109.8 | 90.1 | extracted | model |
+| Held output noise, .noise estimate, uV rms | stretch, printed | 917 | 802 | 1115 | extracted | noise |
+| Failed checks of the sequencer bench | 0 | 0 | | | model and RTL | logic |
+| Unknown outputs after reset | 0 | 0 | | | RTL | logic |
+| Routing and antenna violations of the sequencer | 0 | 0 | | | routed | flow |
+| Setup and hold slack at 200 MHz, worst of slow and fast, 5% derate, ns | ≥ 0 | 2.461, 0.080 | | | routed | flow |
 | Reset switch open after rst_ph falls, ns | ≤ 3 (own) | 0.84 | 1.12 | 0.78 | schematic | shifter |
 | Same at ss, 0 C, vddd 1.08 V, vdda 3.6 V, ns | ≤ 3 (own) | | 1.02 | | schematic | shifter |
 | RC·gm7 over outputs of 0.3 to 0.9 V, ±% | ≤ 3 (own) | 0.67 | 0.49 | 1.11 | schematic | operating |
@@ -98,13 +107,18 @@ Records too long for CI, each a make target whose result is written down with it
 
 ## Getting started
 
-On a machine with the project's image (ngspice 45, Icarus Verilog, KLayout, signoff and the IHP SG13G2
-kit under PDK_ROOT), two commands cover everything:
+On a machine with the project's image (ngspice 45, Icarus Verilog, Verilator, KLayout, OpenROAD with
+OpenROAD-flow-scripts under FLOW_HOME, signoff and the IHP SG13G2 kit under PDK_ROOT), two commands cover
+everything:
 
 ```
 make convert    # typical-corner conversion sequence, held outputs against Q/Cf
-make test       # unit tests, the kit-rule measurement, then signoff run on every configuration (.ci/run)
+make test       # unit tests, the kit-rule measurement, the model in Verilator, then signoff run on every configuration (.ci/run)
 ```
+
+Single parts: `make model` (model bench at tt), `make logic` (sequencer bench and reset test), `make flow`
+(the stock OpenROAD flow into build/flow) and `make flow-png`. `make plots` reruns the datasheet's benches
+into build/plots and redraws doc/plots; it needs matplotlib (`python3 -m pip install matplotlib`).
 
 `make test` builds the sequencer for d_cosim, the node list of the device-voltage measurement and the
 drawn blocks (build/gds), prints signoff/pending before the sign-off, and fails unless each configuration
@@ -164,7 +178,7 @@ supplies in 50 ns, so the bias, the shifter latches and the sequencer start as o
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| convert | whole column, conversions of 0, 15, 30, 45, 60, 0, 100 and 0 fC, ADC preset to 0 V and 0.9 V in turn | error_pct, overload_pct, injection_mv, power_mw, stress_v, forward_v, cf_ff |
+| convert | whole column, conversions of 0, 15, 30, 45, 60, 0, 100 and 0 fC, ADC preset to 0 V and 0.9 V in turn | error_pct, overload_pct, injection_mv, power_mw and power in each phase, stress_v, forward_v, cf_ff, bl_low_mv |
 | settle | whole column, a zero-charge conversion, then one of 400 mV·Cf with int_cycles = 15; the sink level is set during start-up from a copy of the sink fired into a held bitline | settling_ns, step_mv, tail_pct |
 | gain | whole column, 0 to 66 fC rising then falling (outputs 0.3 to 0.9 V at slow) | gain_error_pct for each order |
 | loop | bias, ota, nuller, feedback and two level shifters, Middlebrook double injection at the OTA output, integrate at 0.3, 0.6 and 0.9 V with the ADC load, reset without it | phase_margin_deg (worst output), pm_reset_deg, ugf_mhz, loop_gain_db |
@@ -172,6 +186,7 @@ supplies in 50 ns, so the bias, the shifter latches and the sequencer start as o
 | offset | bias, ota, nuller in unity gain at 0.3 V after a supply ramp | offset_mv |
 | startup | bias with the OTA and nuller as loads, 10 ns and 10 us supply ramps | startup_us, final_ua |
 | shifter | kit buffers, two level shifters and the feedback cell | reset_open_ns, reset_close_ns |
+| noise | the loop's circuit, .noise in integrate at 0.3, 0.6 and 0.9 V and in reset | noise_uv with its reset and integrate parts |
 | bias, ota, nuller | each drawn block alone, for its own configuration | startup_us, dc_gain_db, r16_kohm |
 
 Figures that need more than one ngspice measure are computed by benches/measure.py, run as each bench's
@@ -180,17 +195,59 @@ column from the cells (`make stress` writes the node list that the deck saves). 
 gathers the tables of the longer records. Their tests (tests/, `make unit`) feed them signals with known
 answers, unequal cases in both orders, and missing or garbled inputs, which must fail.
 
+The command benches of the main configuration:
+
+| Bench | Runs | Prints |
+|---|---|---|
+| model | model/bench.py: loop gain, charge transfer and a slew step on the loop deck's circuit, the settling bench, then the model on the settling bench's charge and phases (doc/model.rst) | settling_error_pct, the model's parameters, cf_ff |
+| logic | tb/run.py: tb/sequencer_tb.sv (the sequencer around the model with an array and an ADC of 20 to 60 ns) and tb/reset_tb.sv in Icarus | failures, unknown_outputs |
+| flow | flow/run.sh: the stock OpenROAD flow on sg13g2_stdcell at 200 MHz, then each timing corner on its own | violations, setup_slack_ns, hold_slack_ns |
+
+The noise deck (benches/noise.sp) is an ordinary bench; its figure is an estimate from .noise, because
+ngspice has no periodic noise analysis.
+
 Planted faults, each a patch applied to a copy:
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | M16 netlisted and drawn 1 um wide instead of 10 um | tests/faults/nuller_m16_width.patch | phase_margin (main configuration) |
+| Cf netlisted with the sides of a 200 fF capacitor, which moves the model's CF_F | tests/faults/feedback_cf_doubled.patch | feedback_capacitor (model bench) |
 | a missing via from one pair unit's drain to its strap | tests/faults/ota_pair_drain_via.patch | lvs (signoff/ota.toml) |
+| the sequencer skips the second gap cycle, so the ADC switch closes with integrate | tests/faults/sequencer_gap_dropped.patch | logic_bench (logic bench) |
+
+## Real-number model
+
+model/colamp_model.sv serves the accelerator's simulations. Compile it with the accelerator's sources
+(`iverilog -g2012`, or Verilator with `--timing`), one instance a column, with rst_ph and hold_ph from the
+sequencer and the array's running charge on bl_charge.
+
+| Port | Type | Meaning |
+|---|---|---|
+| rst_ph | input logic | reset TG closed |
+| hold_ph | input logic | hold TG open, bitline cut from the summing node |
+| vref | input real | reference, V (0.3 V) |
+| bl_charge | input real | charge taken from the bitline so far, C |
+| out | output real | output, V |
+
+The defaults are the typical corner's. The model bench prints every parameter at each corner and leaves
+them in its run folder as model_parameters.svh, a parameter list ready to include.
+
+| Parameters | Meaning |
+|---|---|
+| CF_F, BETA | feedback capacitor and feedback factor |
+| LOOP_GAIN, CROSSOVER_HZ, ZERO_HZ, P2_HZ, P3_HZ | integrate loop gain: one pole at β·gm1/Cc, the doublet of M16's zero against p2, a third pole |
+| INPUT_HZ, FEEDTHROUGH, FEEDTHROUGH_HZ | bitline pole through the hold TG, and the part of the error that reaches the output through Cf |
+| RESET_* | the reset loop in the same form |
+| SLEW_RISE_V_PER_S, SLEW_FALL_V_PER_S | soft slew limits of the output |
+| OFFSET_V, INJECTION_V | output at the end of reset less vref, and the switches' injection |
+| NOISE_V, SEED | one normal draw of the held output's noise a conversion (0 turns it off), and its seed |
+| STEP_NS | time step, 10 ps |
+
+doc/model.rst gives the equations, how each parameter is taken, and the agreement at each corner.
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the real-number model, the logic bench and reset
-test, the OpenROAD flow, the datasheet with its noise estimate, the planted faults still to come, and two
-results outside the rows' corners (the settling tail at five crossings and the injection at tt with vdda at
-3.6 V). doc/design_review.rst holds the review of the plan and of the first circuit with the row or run
+signoff/pending lists what is short of the design's own aims or budgets: the model's agreement at tt
+(6.5% against an aim of 5%), the noise estimate against its budget, and two results outside the rows'
+corners (the settling tail at five crossings and the injection at tt with vdda at 3.6 V). doc/design_review.rst holds the review of the plan and of the first circuit with the row or run
 that covers each finding. doc/failures/ keeps a short note on each design failure met so far.
