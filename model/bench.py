@@ -160,7 +160,8 @@ def model_run(folder, parameters, stimulus, vddd):
              str(ROOT / "model/colamp_model.sv"), str(ROOT / "model/settle_tb.sv")]
     for command in (build, ["vvp", "-n", str(folder / "model.vvp")]):
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        (folder / "model.log").open("a").write(result.stdout + result.stderr)
+        with (folder / "model.log").open("a") as log:
+            log.write(result.stdout + result.stderr)
         if result.returncode != 0:
             raise BenchError(f"{command[0]} failed, see model.log")
     if "model run complete" not in (folder / "model.log").read_text():
@@ -176,7 +177,7 @@ def settling(rows, found):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    vddd = float(os.environ["SIGNOFF_VDDD"])
     spice_init(folder)
 
     # Block runs for the loop and slew parameters. The loop is taken at the settled output of the step,

@@ -7,6 +7,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
+import bench  # noqa: E402
 import fit  # noqa: E402
 
 FREQUENCIES = numpy.logspace(3, 10, 281)
@@ -112,6 +113,21 @@ class SlewRates(unittest.TestCase):
         times, volts = self.ramps(150e6, 300e6)
         with self.assertRaises(fit.FitError):
             fit.slew_rates(times[:5000], volts[:5000], 20e-9, 60e-9)
+
+
+class FirstFall(unittest.TestCase):
+    rows = [(0.0, [0.0, 1.2]), (1e-9, [0.0, 1.2]), (2e-9, [0.0, 0.0]), (3e-9, [0.0, 1.2]), (4e-9, [0.0, 0.0])]
+
+    def test_interpolates_the_first_fall(self):
+        self.assertAlmostEqual(bench.first_fall(self.rows, 1, 0.6) / 1.5e-9, 1, delta=1e-9)
+
+    def test_rise_is_not_a_fall(self):
+        rising = [(time, [0.0, 1.2 - values[1]]) for time, values in self.rows]
+        self.assertAlmostEqual(bench.first_fall(rising, 1, 0.6) / 2.5e-9, 1, delta=1e-9)
+
+    def test_no_fall_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.first_fall([(time, [0.0, 1.2]) for time, values in self.rows], 1, 0.6)
 
 
 if __name__ == "__main__":
