@@ -30,7 +30,7 @@ build/gds/%.gds: layout/draw.py
 kitrules: layout
 	python3 layout/kitrules.py $(DRAWN:%=build/gds/%.gds)
 
-# Project tests, then the whole sign-off on every configuration
+# Project tests, then the whole sign-off on every configuration, with the release bars
 test: unit kitrules model-verilator signoff
 
 unit:
@@ -40,8 +40,8 @@ signoff: rtl stress layout
 	cat signoff/pending
 	set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
+	  signoff run --release $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF PASS( |$$)'; \
 	done
 
 # The model in Verilator, one conversion

@@ -26,6 +26,10 @@ rcal_degen cal_source vneg 20k
 fcal 0 qcal vcal_sense 1
 ccal qcal 0 1p
 rcal qcal 0 1e15
+* The copy's meter is cleared until just before the first shot, as the column's is, because the operating
+* point leaves it near 8 kV at the fast corner, where reltol then swamps the 40 mV of a shot.
+vcal_clear cal_clear 0 pwl(0 1 190n 1 190.1n 0)
+scal_clear qcal 0 cal_clear 0 clear_switch
 
 .save v(out) v(int_ph) v(vddd) i(vmeter_sum) v(meter_out) v(qcal)
 

@@ -16,9 +16,9 @@ The OTA, the nuller and the bias are drawn by layout/draw.py and simulated from 
 Specification
 -------------
 
-The figures below are from ``signoff run signoff/prasettle.toml``, as ``make test`` and .ci/run make it on
-this revision, unless a row names another run. "Extracted" means that the OTA, nuller and bias are their
-extracted layouts in the whole column. The three corners are tt (3.3 V, 27 C, vddd 1.2 V), slow (ss,
+The figures below are from ``signoff run --release signoff/prasettle.toml``, as ``make test`` and
+.ci/run make it on this revision, unless a row names another run. "Extracted" means that the OTA, nuller
+and bias are their extracted layouts in the whole column. The three corners are tt (3.3 V, 27 C, vddd 1.2 V), slow (ss,
 3.0 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 3.6 V, 100 C, best-case passives, vddd
 1.32 V).
 

@@ -32,7 +32,7 @@ budgets, and none of it is a row of the specification. doc/datasheet.rst is the 
 
 The OTA, the nuller and the bias are drawn, and every figure below that involves them comes from their
 extracted layouts (capacitance), simulated together on the column with the feedback cell and the level
-shifters, which are schematics with estimated wire loads. The table is the `signoff run` of `make test`
+shifters, which are schematics with estimated wire loads. The table is the `signoff run --release` of `make test`
 on this revision; the main configuration is signoff/prasettle.toml, the operating-point rows are in
 signoff/operating.toml (schematics, because they read device parameters), and the drawn blocks have
 configurations of their own. The model, logic and flow rows come from their command benches in the same
@@ -56,7 +56,7 @@ run; the model is simulated against the column with the extracted blocks.
 | Same at ss, 0 C, 3.6 V, V | ≤ 3.3 (own) | | 3.15 | | extracted | convert |
 | Largest junction forward bias, V | ≤ 0.3 (own) | 0.23 | 0.18 | 0.27 | extracted | convert |
 | Same at ss, 0 C, 3.6 V, V | ≤ 0.3 (own) | | 0.20 | | extracted | convert |
-| Settling step, mV | 400 ±4 (own) | 399.3 | 399.4 | 402.8 | extracted | settle |
+| Settling step, mV | 400 ±4 (own) | 399.3 | 399.4 | 398.9 | extracted | settle |
 | Error from 15 ns on, % of the step | ≤ 0.03 (own) | 0.021 | 0.025 | 0.022 | extracted | settle |
 | Phase margin in reset, deg | ≥ 55 (own) | 69.6 | 72.7 | 65.0 | extracted | loop |
 | Model against transistors on settling time, % | ≤ 15 | 6.5 | 4.8 | 0.6 | model and extracted | model |
@@ -113,7 +113,7 @@ everything:
 
 ```
 make convert    # typical-corner conversion sequence, held outputs against Q/Cf
-make test       # unit tests, the kit-rule measurement, the model in Verilator, then signoff run on every configuration (.ci/run)
+make test       # unit tests, the kit-rule measurement, the model in Verilator, then signoff run --release on every configuration (.ci/run)
 ```
 
 Single parts: `make model` (model bench at tt), `make logic` (sequencer bench and reset test), `make flow`
@@ -121,8 +121,8 @@ Single parts: `make model` (model bench at tt), `make logic` (sequencer bench an
 into build/plots and redraws doc/plots; it needs matplotlib (`python3 -m pip install matplotlib`).
 
 `make test` builds the sequencer for d_cosim, the node list of the device-voltage measurement and the
-drawn blocks (build/gds), prints signoff/pending before the sign-off, and fails unless each configuration
-ends `SIGNOFF PASS` or `SIGNOFF OPEN`. `make layout` draws the blocks and renews doc/layout/*.png, and
+drawn blocks (build/gds), prints signoff/pending before the sign-off, and runs `signoff run --release` on
+each configuration, so it fails unless each one ends `SIGNOFF PASS` with nothing open. `make layout` draws the blocks and renews doc/layout/*.png, and
 `make kitrules` measures them.
 
 ## Blocks
