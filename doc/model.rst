@@ -116,13 +116,13 @@ Model bench, ``signoff sim signoff/prasettle.toml model`` at each corner, extrac
      - 14.22
      - 6.5
    * - slow
-     - 13.35
-     - 12.71
-     - 4.8
+     - 12.59
+     - 12.69
+     - 0.8
    * - fast
-     - 13.80
+     - 13.78
      - 13.89
-     - 0.6
+     - 0.8
 
 The locked row model_agreement allows 15%. The aim of 5% is missed at tt, and this is listed in
 signoff/pending. The cause is a large-signal effect that the model does not hold. In scratch runs at tt

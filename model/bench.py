@@ -104,6 +104,11 @@ def settle_deck(folder):
     rig = (ROOT / "benches/column.inc").read_text().replace("$ROOT", str(ROOT))
     (folder / "column.inc").write_text(rig)
     deck = deck.replace(".include ../cells/colamp.spice", f".include {ROOT}/cells/colamp.spice")
+    # The deck's own supplies serve a run by hand; the corner's come from signoff's header, and in ngspice
+    # the last .param of a name wins.
+    deck, removed = re.subn(r"(?m)^\.param vdd=\S+ vddd=\S+\n", "", deck)
+    if removed != 1:
+        raise BenchError("benches/settle.sp no longer sets its supplies on one .param line")
     deck = deck.replace("wrdata settle.txt v(out)", "wrdata settle.txt v(out)\nwrdata stimulus.txt v(qmeter) v(rst_ph) v(hold_ph)")
     deck = deck.replace(".save v(out)", ".save v(qmeter) v(rst_ph) v(hold_ph) v(out)")
     if "stimulus.txt" not in deck or "v(qmeter) v(rst_ph)" not in deck or ".end" not in deck:

@@ -1,5 +1,6 @@
 import math
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -128,6 +129,17 @@ class FirstFall(unittest.TestCase):
     def test_no_fall_fails(self):
         with self.assertRaises(bench.BenchError):
             bench.first_fall([(time, [0.0, 1.2]) for time, values in self.rows], 1, 0.6)
+
+
+class SettleDeck(unittest.TestCase):
+    def test_corner_supplies_and_saved_stimulus(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = bench.settle_deck(Path(folder))
+            rig = (Path(folder) / "column.inc").read_text()
+        self.assertNotRegex(deck, r"(?m)^\.param vdd")
+        self.assertIn("wrdata stimulus.txt v(qmeter) v(rst_ph) v(hold_ph)", deck)
+        self.assertNotIn("$ROOT", rig)
+        self.assertNotIn(".end\n", deck[-10:])
 
 
 if __name__ == "__main__":

@@ -59,7 +59,7 @@ run; the model is simulated against the column with the extracted blocks.
 | Settling step, mV | 400 ±4 (own) | 399.3 | 399.4 | 398.9 | extracted | settle |
 | Error from 15 ns on, % of the step | ≤ 0.03 (own) | 0.021 | 0.025 | 0.022 | extracted | settle |
 | Phase margin in reset, deg | ≥ 55 (own) | 69.6 | 72.7 | 65.0 | extracted | loop |
-| Model against transistors on settling time, % | ≤ 15 | 6.5 | 4.8 | 0.6 | model and extracted | model |
+| Model against transistors on settling time, % | ≤ 15 | 6.5 | 0.8 | 0.8 | model and extracted | model |
 | Feedback capacitor as the model takes it, fF | 88 to 112 (own) | 99.96 | 109.8 | 90.1 | extracted | model |
 | Held output noise, .noise estimate, uV rms | stretch, printed | 917 | 802 | 1115 | extracted | noise |
 | Failed checks of the sequencer bench | 0 | 0 | | | model and RTL | logic |

@@ -3,7 +3,10 @@
 The locked row model_agreement allows 15% between the model's and the transistors' settling time, and
 holds at every corner. The aim was 5%. Each attempt below ran the model bench's fits and the model on the
 same column run at tt (extracted OTA, nuller and bias, settling bench 13.35 ns); slow and fast were run
-where the line says so.
+where the line says so. Those slow and fast figures are from a bench whose column run still took the
+settling deck's own 3.3 V and 1.2 V supplies in place of the corner's
+(doc/failures/model-bench-corner-supply.md). With the corner's supplies the kept model gives 0.8% at slow
+and 0.8% at fast.
 
 1. Loop gain T(s) fitted at an output of 0.5 V (100 kHz to 3 GHz, then to 1 GHz), charge taken straight
    into the error, hard slew clamp at the measured rates. tt 12.59 ns, 5.7% early. The model's overshoot
@@ -23,4 +26,4 @@ where the line says so.
 What remains is a large-signal effect: on the same extracted circuit a 4 fC step overshoots by 0.31% of
 the step and the 400 mV step by 0.48%, and the large step is about 1 ns ahead near the end. The model is
 linear apart from its slew limit. Best figure: 6.5% at tt, listed in signoff/pending as
-model_agreement_aim.
+model_agreement_aim. Slow and fast agree within 0.8%.
