@@ -189,6 +189,13 @@ def settling_time(rows, start, end, band=1e-3, tail=5e-9, zero=None):
     return crossing - start, step
 
 
+def conversion_settling(rows, found):
+    """Settling time and step from transfer_start to integrate_end, the step taken from the output's
+    zero-charge level at zero_end."""
+    zero = settled_value(rows, found["zero_end"])
+    return settling_time(rows, found["transfer_start"], found["integrate_end"], zero=zero)
+
+
 def largest_error_after(rows, start, end, delay, step, tail=5e-9):
     """Largest distance from the settled value, in % of step, from start + delay to end."""
     late = [values[0] for time, values in rows if start + delay <= time <= end]
@@ -391,8 +398,7 @@ def report_gain(folder, count):
 def report_settle(folder):
     found = read_values((folder / "run.log").read_text(errors="replace"), ["zero_end", "transfer_start", "integrate_end"])
     rows = read_columns(folder / "settle.txt", 1)
-    zero = settled_value(rows, found["zero_end"])
-    seconds, step = settling_time(rows, found["transfer_start"], found["integrate_end"], zero=zero)
+    seconds, step = conversion_settling(rows, found)
     tail = largest_error_after(rows, found["transfer_start"], found["integrate_end"], 15e-9, step)
     return [f"settling_ns = {seconds * 1e9:.6g}", f"step_mv = {step * 1e3:.6g}", f"tail_pct = {tail:.6g}"]
 

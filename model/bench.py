@@ -174,12 +174,6 @@ def model_run(folder, parameters, stimulus, vddd):
     return measure.read_columns(folder / "model_out.txt", 1)
 
 
-def settling(rows, found):
-    zero = measure.settled_value(rows, found["zero_end"])
-    seconds, step = measure.settling_time(rows, found["transfer_start"], found["integrate_end"], zero=zero)
-    return seconds, step
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
@@ -227,8 +221,8 @@ def main():
     }
     model = model_run(folder, parameters, stimulus, vddd)
 
-    circuit_seconds, circuit_step = settling(circuit, found)
-    model_seconds, model_step = settling(model, found)
+    circuit_seconds, circuit_step = measure.conversion_settling(circuit, found)
+    model_seconds, model_step = measure.conversion_settling(model, found)
     error = abs(model_seconds - circuit_seconds) / circuit_seconds * 100
     for name, value in parameters.items():
         print(f"{name.lower()} = {value:.6g}")

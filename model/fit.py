@@ -24,6 +24,15 @@ def loop_gain(parameters, frequencies):
         (1 + s * gain / (2 * math.pi * crossover)) * (1 + s / (2 * math.pi * p2)) * (1 + s / (2 * math.pi * p3)))
 
 
+def log_misfit(model, target):
+    """Log magnitude and phase of model against the log of the target, stacked as one real vector.
+
+    Phase differences wrap; a fit starts close enough for the principal value to be the right one.
+    """
+    difference = numpy.log(model) - target
+    return numpy.concatenate([difference.real, numpy.angle(numpy.exp(1j * difference.imag))])
+
+
 def first_crossover(frequencies, gains):
     """The first frequency above LOWEST_HZ where |T| falls through 1, on log frequency."""
     magnitude = numpy.abs(gains)
@@ -51,10 +60,7 @@ def loop_fit(rows):
     target = numpy.log(gains)
 
     def residual(logs):
-        difference = numpy.log(loop_gain(numpy.exp(logs), frequencies)) - target
-        # Phase differences wrap; the fit starts close enough for the principal value to be the right one.
-        difference = difference.real + 1j * numpy.angle(numpy.exp(1j * difference.imag))
-        return numpy.concatenate([difference.real, difference.imag])
+        return log_misfit(loop_gain(numpy.exp(logs), frequencies), target)
 
     start = numpy.log([abs(gains[0]) * 1.0, crossover, 3 * crossover, 3 * crossover, 20 * crossover])
     # Poles and zeros stay between the band's start and ten times its end
@@ -135,13 +141,11 @@ def transfer_fit(rows, loop):
     target = numpy.log(values)
 
     def log_residual(logs):
-        difference = numpy.log(transfer(numpy.exp(logs), loop, frequencies)) - target
-        difference = difference.real + 1j * numpy.angle(numpy.exp(1j * difference.imag))
-        return numpy.concatenate([difference.real, difference.imag])
+        return log_misfit(transfer(numpy.exp(logs), loop, frequencies), target)
 
     grid = [numpy.log([feedthrough, corner, pole]) for feedthrough in numpy.linspace(0.005, 0.3, 20)
             for corner in numpy.logspace(7, 10, 13) for pole in numpy.logspace(8.5, 10.5, 13)]
-    start = min(grid, key=lambda logs: float(log_residual(logs) @ log_residual(logs)))
+    start = min(grid, key=lambda logs: float(numpy.sum(log_residual(logs) ** 2)))
     lower = numpy.log([1e-4, 1e6, 1e8])
     upper = numpy.log([0.5, 1e11, 1e11])
     logs = levenberg_marquardt(log_residual, start, lower, upper)

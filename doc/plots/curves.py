@@ -18,8 +18,7 @@ def settling_curve(rows, found):
     final value reads negative whichever way it steps.
     """
     start, end = found["transfer_start"], found["integrate_end"]
-    zero = measure.settled_value(rows, found["zero_end"])
-    seconds, step = measure.settling_time(rows, start, end, zero=zero)
+    seconds, step = measure.conversion_settling(rows, found)
     settled = measure.settled_value(rows, end)
     inside = [(time, values[0]) for time, values in rows if start <= time <= end]
     times = numpy.array([time for time, _ in inside])
