@@ -6,7 +6,9 @@ vfast vdd_fast 0 pwl(0 0 10n {vdd})
 vslow vdd_slow 0 pwl(0 0 10u {vdd})
 
 * FAST RAMP
-xbias_fast vdd_fast 0 vbp_fast bias
+xbias_fast vdd_fast 0 ibias_fast bias
+xdiode_fast vbp_fast vbp_fast vdd_fast vdd_fast sg13_hv_pmos w=8u l=1u ng=1    $ the column's local diode
+vibias_fast vbp_fast ibias_fast 0
 xwire_fast vbp_fast 0 cparasitic c=10f
 xtail_fast tail_fast vbp_fast vdd_fast vdd_fast sg13_hv_pmos w=64u l=1u ng=8
 vtail_fast tail_fast tail_load_fast 0
@@ -17,7 +19,9 @@ xreplica_fast replica_fast vbp_fast vdd_fast vdd_fast sg13_hv_pmos w=12u l=1u ng
 rreplica_fast replica_fast 0 62k
 
 * SLOW RAMP
-xbias_slow vdd_slow 0 vbp_slow bias
+xbias_slow vdd_slow 0 ibias_slow bias
+xdiode_slow vbp_slow vbp_slow vdd_slow vdd_slow sg13_hv_pmos w=8u l=1u ng=1    $ the column's local diode
+vibias_slow vbp_slow ibias_slow 0
 xwire_slow vbp_slow 0 cparasitic c=10f
 xtail_slow tail_slow vbp_slow vdd_slow vdd_slow sg13_hv_pmos w=64u l=1u ng=8
 vtail_slow tail_slow tail_load_slow 0

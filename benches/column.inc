@@ -83,9 +83,12 @@ cadc adc 0 1p
 
 * CF METER
 * A second feedback instance with both switches open, its output ramped over the signal range.
-xmeter vdda_meter 0 meter_sum meter_out meter_bl meter_rst meter_rstb meter_hold meter_holdb meter_vhi_rst meter_vhi_hold feedback
-xmeter_rst vdda_meter vddd 0 0 meter_rst meter_rstb meter_vhi_rst levelshift
-xmeter_hold vdda_meter vddd 0 vddd meter_hold meter_holdb meter_vhi_hold levelshift
+xmeter vdda_meter 0 meter_sum meter_out meter_bl meter_rst meter_rstb meter_hold meter_holdb meter_vsw feedback
+xmeter_bias vdda_meter 0 meter_ibias bias
+xmeter_colbias vdda_meter vddd 0 meter_ibias meter_vbp colbias
+xmeter_rail vdda_meter vddd 0 meter_vbp meter_vsw rail
+xmeter_rst vddd 0 0 meter_rst meter_rstb meter_vsw levelshift
+xmeter_hold vddd 0 vddd meter_hold meter_holdb meter_vsw levelshift
 vmeter_sum meter_sum 0 0.3
 vmeter_bl meter_bl 0 0.3
 vmeter_out meter_out 0 pwl(0 0.3 100n 0.3 300n 0.9 320n 0.9)

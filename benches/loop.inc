@@ -8,12 +8,14 @@ rvref vref_src vref 1k
 
 * COLUMN
 * The blocks of colamp with the loop opened at the OTA output by the probe below.
-xbias vdda 0 vbp bias
+xbias vdda 0 ibias bias
+xcolbias vdda vddd 0 ibias vbp colbias
+xrail vdda vddd 0 vbp vsw rail
 xota vdda 0 vref sum out_ota vbp x cz vbp6 ota
 xnuller vdda 0 vbp vbp6 x cz out nuller
-xfeedback vdda 0 sum out bl rst rstb hold holdb vhi_rst vhi_hold feedback
-xshift_rst vdda vddd 0 rst_ph rst rstb vhi_rst levelshift
-xshift_hold vdda vddd 0 hold_ph hold holdb vhi_hold levelshift
+xfeedback vdda 0 sum out bl rst rstb hold holdb vsw feedback
+xshift_rst vddd 0 rst_ph rst rstb vsw levelshift
+xshift_hold vddd 0 hold_ph hold holdb vsw levelshift
 vrst_ph rst_ph 0 {closed*vddd}
 vhold_ph hold_ph 0 0
 
@@ -22,6 +24,7 @@ xw_sum sum 0 cparasitic c=12f
 xw_bl bl 0 cparasitic c=8f
 xw_out out 0 cparasitic c=15f
 xw_vbp vbp 0 cparasitic c=10f
+xw_ibias ibias 0 cparasitic c=0.9p
 
 * BITLINE AND ADC
 * The ADC switch is closed in integrate and open in reset.
@@ -48,8 +51,8 @@ iinj 0 out_ota dc 0 ac {iinj_ac}
 .nodeset v(vbp6)={vdd-1.05} v(xota.drain6)={vdd-1.05} v(xnuller.gate)=1.75 v(xnuller.top)=0.8
 .nodeset v(xnuller.d13)={min(level,0.65)} v(xnuller.shift)={level+0.9} v(xnuller.n17)={level+0.95} v(xota.s3)=0.25 v(xota.s4)=0.25
 .nodeset v(rst)={closed*(vdd-0.8)} v(rstb)={(1-closed)*(vdd-0.8)} v(hold)=0 v(holdb)={vdd-0.8}
-.nodeset v(vhi_rst)={vdd-0.8} v(xshift_rst.q)={closed*(vdd-0.8)} v(xshift_rst.qb)={(1-closed)*(vdd-0.8)}
+.nodeset v(vsw)={vdd-0.8} v(xshift_rst.q)={closed*(vdd-0.8)} v(xshift_rst.qb)={(1-closed)*(vdd-0.8)}
 .nodeset v(xshift_rst.qi)={(1-closed)*(vdd-0.8)} v(xshift_rst.qbi)={closed*(vdd-0.8)}
-.nodeset v(vhi_hold)={vdd-0.8} v(xshift_hold.q)=0 v(xshift_hold.qb)={vdd-0.8}
+.nodeset v(xshift_hold.q)=0 v(xshift_hold.qb)={vdd-0.8}
 .nodeset v(xshift_hold.qi)={vdd-0.8} v(xshift_hold.qbi)=0
 

@@ -19,9 +19,12 @@ crst_ph rst_ph 0 10f
 chold_ph hold_ph 0 10f
 
 * SHIFTERS AND SWITCHES
-xlsr vdda vddd 0 rst_ph rst rstb vhi_rst levelshift
-xlsh vdda vddd 0 hold_ph hold holdb vhi_hold levelshift
-xfb vdda 0 sum out bl rst rstb hold holdb vhi_rst vhi_hold feedback
+xbias vdda 0 ibias bias
+xcolbias vdda vddd 0 ibias vbp colbias
+xrail vdda vddd 0 vbp vsw rail
+xlsr vddd 0 rst_ph rst rstb vsw levelshift
+xlsh vddd 0 hold_ph hold holdb vsw levelshift
+xfb vdda 0 sum out bl rst rstb hold holdb vsw feedback
 crst rst 0 5f
 crstb rstb 0 5f
 chold hold 0 5f

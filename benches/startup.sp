@@ -4,13 +4,17 @@ bias start-up with the OTA and nuller as its loads, from supply ramps of 10 ns a
 * SUPPLIES AND REFERENCE
 vfast vdd_fast 0 pwl(0 0 10n {vdd})
 vslow vdd_slow 0 pwl(0 0 10u {vdd})
+vfastd vddd_fast 0 pwl(0 0 10n {vddd})
+vslowd vddd_slow 0 pwl(0 0 10u {vddd})
 vvref vref_src 0 0.3
 rvref vref_src vref 1k
 
 * FAST RAMP
 * The amplifier runs in unity gain at vref into the ADC load, so the supply current settles only once
 * the bias, the local output-stage stack, the replica and the loop have all started.
-xbias_fast vdd_fast 0 vbp_fast bias
+xbias_fast vdd_fast 0 ibias_fast bias
+xcolbias_fast vdd_fast vddd_fast 0 ibias_fast vbp_fast colbias
+xibias_fast ibias_fast 0 cparasitic c=0.9p
 xota_fast vdd_fast 0 vref out_fast out_fast vbp_fast x_fast cz_fast vbp6_fast ota
 xnuller_fast vdd_fast 0 vbp_fast vbp6_fast x_fast cz_fast out_fast nuller
 xwire_fast vbp_fast 0 cparasitic c=10f
@@ -18,7 +22,9 @@ rsw_fast out_fast adc_fast 300
 cadc_fast adc_fast 0 1p
 
 * SLOW RAMP
-xbias_slow vdd_slow 0 vbp_slow bias
+xbias_slow vdd_slow 0 ibias_slow bias
+xcolbias_slow vdd_slow vddd_slow 0 ibias_slow vbp_slow colbias
+xibias_slow ibias_slow 0 cparasitic c=0.9p
 xota_slow vdd_slow 0 vref out_slow out_slow vbp_slow x_slow cz_slow vbp6_slow ota
 xnuller_slow vdd_slow 0 vbp_slow vbp6_slow x_slow cz_slow out_slow nuller
 xwire_slow vbp_slow 0 cparasitic c=10f

@@ -1,4 +1,4 @@
-.subckt bias vdda vssa vbp
+.subckt bias vdda vssa ibias
 
 * CORE
 xmb3 vbp vbp vdda vdda sg13_hv_pmos w=8u l=1u ng=1       $ reference diode, 20 uA at tt for every l=1u mirror
@@ -25,5 +25,10 @@ xms5 st vbn n1 n1 sg13_hv_pmos w=0.5u l=1u ng=1          $ own well at n1, holds
 xms6 vdda n1 vdda vdda sg13_hv_pmos w=4u l=4u ng=1       $ gate capacitor, 16 um2 against the 10 um2 of MS1
 xms2 st vbn vssa vssa sg13_hv_nmos w=2u l=1u ng=1        $ many times stronger than MS1 once vbn is up
 xms3 vbp st vbn vssa sg13_hv_nmos w=2u l=1u ng=1         $ injector, VGS near -0.9 V when the core runs
+
+* OUTPUT
+* A cascoded copy of MB1 sinks the column's current, so the output moves little with the column's vdda.
+xmbo ob vbn vssa vssa sg13_hv_nmos w=8u l=2u ng=1        $ copy of MB1, 20 uA
+xmboc ibias vcn ob vssa sg13_hv_nmos w=16u l=1u ng=2     $ cascode, as MB2c
 
 .ends bias
