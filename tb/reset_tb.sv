@@ -12,7 +12,7 @@ module reset_tb;
   logic       rst_n;
   logic       start;
   logic [3:0] int_cycles;
-  logic       rst_ph, int_ph, hold_ph, adc_track;
+  logic       rst_ph, int_ph, hold_ph, adc_track, valid;
   real        vref;
   real        charge_fc;
   real        bl_charge, delivered_fc, out;
@@ -31,7 +31,8 @@ module reset_tb;
     .rst_ph     (rst_ph),
     .int_ph     (int_ph),
     .hold_ph    (hold_ph),
-    .adc_track  (adc_track)
+    .adc_track  (adc_track),
+    .valid      (valid)
   );
 
   colamp_model model (
@@ -86,6 +87,7 @@ module reset_tb;
       count_unknown(int_ph, "int_ph");
       count_unknown(hold_ph, "hold_ph");
       count_unknown(adc_track, "adc_track");
+      count_unknown(valid, "valid");
       if (out != out || out > 1.0e30 || out < -1.0e30) begin
         unknown_outputs++;
         if (unknown_outputs <= REPORT_LIMIT)
@@ -125,7 +127,7 @@ module reset_tb;
   initial begin
     repeat (SAMPLE_CYCLES + 1) @(posedge clk);
     #1.0;
-    $display("reset_tb: %0d samples of 5 outputs over %0d conversions", samples, adc_conversions);
+    $display("reset_tb: %0d samples of 6 outputs over %0d conversions", samples, adc_conversions);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end
