@@ -12,13 +12,18 @@ set_timing_derate -late 1.05 -cell_delay
 set_timing_derate -late 1.05 -net_delay
 
 # INPUTS
-# start, int_cycles and rst_n are launched by registers of the accelerator on the same clock. The
-# sequencer has no reset synchroniser, so the release of rst_n is timed as ordinary data (recovery
-# and removal) and must come from such a register.
-set controls [all_inputs -no_clocks]
+# start and int_cycles are launched by registers of the accelerator on the same clock.
+set controls [get_ports {start int_cycles[*]}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_input_delay -clock clk -max 1.5 $controls
 set_input_delay -clock clk -min 0.2 $controls
+
+# ASYNCHRONOUS RESET
+# rst_n may come from a pad or a power-on reset with no timing to clk, and only the two synchroniser
+# flops take it, so its paths are false. The synchronised reset that they release is timed by the
+# recovery and removal checks of every other flop.
+set_input_delay -clock clk 0.0 [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
 
 # OUTPUTS
 # Each phase drives one level shifter (about 10 fF of gate and junction) and its wire.
