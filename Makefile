@@ -52,7 +52,7 @@ model-verilator:
 	build/model-verilator/model_tb
 
 # Model parameters, the model and the transistors on the settling bench, at the typical corner
-model: rtl
+model: rtl stress layout
 	signoff sim $(CONFIG) model --corner tt
 
 # Sequencer bench around the model and the reset test, in Icarus
@@ -73,7 +73,7 @@ flow-png: $(FLOW_GDS)
 	$(KLAYOUT) -r flow/picture.py -rd gds=$(FLOW_GDS) -rd png=doc/layout/sequencer.png
 
 # Typical-corner conversion sequence, held outputs against the zero-charge output plus Q/Cf
-convert: rtl stress
+convert: rtl stress layout
 	signoff sim $(CONFIG) convert --corner tt
 	grep -v '^charge_fc' build/signoff/prasettle.sim.convert/spec/convert/tt/post.log
 
@@ -100,7 +100,7 @@ SIM = sh -c 'signoff sim $$0 $$1 --schematic --corner $$2 --out $$3/$$1_$$2 > $$
 columns = $(foreach corner,$(CORNERS),$(corner) $(2)/$(1)_$(corner)/spec/values.csv $(corner))
 
 # Shortest bench of each block, and the settling bench, at the sign-off corners and every crossing
-crossings: rtl stress
+crossings: rtl stress layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	for bench in loop operating startup shifter settle; do for corner in $(CORNERS); do \
 	  echo $(CROSSING_CONFIG) $$bench $$corner build/crossings; done; done | xargs -P $(JOBS) -n 4 $(SIM)
@@ -112,11 +112,11 @@ crossings: rtl stress
 	python3 benches/tabulate.py corners settling settle_step settling_tail -- $(call columns,settle,build/crossings)
 
 # The replica-biased M16 against a fixed rppd at its typical value, in a patched copy of the project
-compare: rtl stress
+compare: rtl stress layout
 	rm -rf build/compare && mkdir -p build/compare/runs build/compare/rppd/runs
 	rsync -a --exclude build --exclude .git ./ build/compare/rppd/
 	patch -d build/compare/rppd -p1 < variants/fixed_rppd.patch
-	$(MAKE) -C build/compare/rppd rtl stress
+	$(MAKE) -C build/compare/rppd rtl stress layout
 	for bench in loop settle; do for corner in $(CORNERS); do \
 	  echo $(CROSSING_CONFIG) $$bench $$corner build/compare/runs; done; done | xargs -P $(JOBS) -n 4 $(SIM)
 	cd build/compare/rppd && for bench in loop settle; do for corner in $(CORNERS); do \
@@ -129,7 +129,7 @@ compare: rtl stress
 	python3 benches/tabulate.py corners settling -- $(call columns,settle,build/compare/rppd/runs)
 
 # Input offset over 300 mismatch samples at the typical corner
-offset300: rtl
+offset300: rtl stress layout
 	rm -rf build/offset300
 	signoff sim $(CONFIG) offset --corner tt --samples 300 -j $(JOBS) --out build/offset300 > build/offset300.txt
 	python3 benches/tabulate.py samples offset_mv build/offset300/spec/offset/tt_sample_*/run.log

@@ -16,10 +16,13 @@ rvref vref_src vref 1k                 $ reference buffer's output impedance
 vclk clk_src 0 pulse(0 {vddd} {tper/2} 100p 100p {tper/2-100p} {tper})
 rclk clk_src clk_pad 100
 xclkbuf clk clk_pad vddd 0 sg13g2_buf_2
-vrstn rstn_src 0 pwl(0 0 {trel} 0 {trel+100p} {vddd})
+* rst_n is released mid-cycle soon after the supply ramp, so the sequencer's wake count starts there. start
+* is held low until four cycles after trel, so the first reset ends on the fifth clock edge after trel and
+* the decks' conversions keep their times.
+vrstn rstn_src 0 pwl(0 0 61n 0 61.1n {vddd})
 rrstn rstn_src rstn_pad 100
 xrstnbuf rstn rstn_pad vddd 0 sg13g2_buf_2
-vstart start 0 {vddd}
+vstart start 0 pwl(0 0 {trel+4*tper} 0 {trel+4*tper+100p} {vddd})
 vcyc3 cyc3 0 {vddd*cyc3}
 vcyc2 cyc2 0 {vddd*cyc2}
 vcyc1 cyc1 0 {vddd*cyc1}
@@ -32,12 +35,13 @@ vcyc0 cyc0 0 {vddd*cyc0}
 .model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=50p t_fall=50p)
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=10p
 ain [cyc3 cyc2 cyc1 cyc0 start rstn clk] [dcyc3 dcyc2 dcyc1 dcyc0 dstart drstn dclk] to_digital
-aseq [dcyc3 dcyc2 dcyc1 dcyc0 dstart drstn dclk] [dtrack dhold dint drst] sequencer_rtl
-aout [dtrack dhold dint drst] [track_raw hold_raw int_raw rst_raw] to_analog
+aseq [dcyc3 dcyc2 dcyc1 dcyc0 dstart drstn dclk] [dvalid dtrack dhold dint drst] sequencer_rtl
+aout [dvalid dtrack dhold dint drst] [valid_raw track_raw hold_raw int_raw rst_raw] to_analog
 xrstbuf rst_ph rst_raw vddd 0 sg13g2_buf_2
 xholdbuf hold_ph hold_raw vddd 0 sg13g2_buf_2
 xintbuf int_ph int_raw vddd 0 sg13g2_buf_2
 xtrackbuf track track_raw vddd 0 sg13g2_buf_2
+xvalidbuf valid valid_raw vddd 0 sg13g2_buf_2
 
 * COLUMN
 xdut vdda vddd 0 vref bl out rst_ph hold_ph colamp

@@ -24,6 +24,8 @@ vpreset adc_preset 0 pwl(0 0 450n 0 450.1n 0.9 545n 0.9 545.1n 0 640n 0 640.1n 0
 .include ../build/stress/convert.inc
 
 .save v(out) v(adc) v(rst_ph) v(hold_ph) v(int_ph) v(vddd) v(qmeter) i(vvdda) i(vmeter_sum) v(meter_out)
+* valid, rst_n and the clock also go into the rawfile, where measure.py checks the valid marks.
+.save v(valid) v(rstn) v(clk)
 
 .control
 tran 20p 1190n

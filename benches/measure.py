@@ -137,6 +137,103 @@ def power_mw(supply_current, volts):
     return watts * 1e3
 
 
+# VALID MARKS
+
+WAKE_SECONDS = 0.5e-6   # start-up target of the bias, which the sequencer's wake count covers
+HOLD_CYCLES = 3
+
+
+def crossings(times, values, level):
+    """(rising, falling): the times at which a waveform crosses level, interpolated."""
+    above = values > level
+    rising, falling = [], []
+    for at in numpy.flatnonzero(above[1:] != above[:-1]):
+        time = times[at] + (level - values[at]) / (values[at + 1] - values[at]) * (times[at + 1] - times[at])
+        (rising if above[at + 1] else falling).append(float(time))
+    return rising, falling
+
+
+def pulses(times, values, level):
+    """(start, end) of every interval above level; one that is still high at either end of the run counts."""
+    rising, falling = crossings(times, values, level)
+    if values[0] > level:
+        rising.insert(0, float(times[0]))
+    if values[-1] > level:
+        falling.append(float(times[-1]))
+    return list(zip(rising, falling))
+
+
+def valid_marks(times, signals, level, wake=WAKE_SECONDS):
+    """(missing, extra, conversions) of the valid output in a run of conversions.
+
+    signals holds the clk, rstn, int_ph, hold_ph and valid waveforms. A conversion is complete when rst_n stays
+    high from its rising int_ph until hold_ph falls after the hold and idle cycles. It counts as after the wake
+    count when it began to integrate at least wake plus three clock periods after rst_n rose (two synchroniser
+    edges and the edge that starts integrate), and as before it when less than wake plus two periods. A
+    conversion in between is refused, because the sequencer may rightly go either way there. Each complete
+    conversion after the wake count needs one valid pulse that rises within half a period of the end of its
+    hold and lasts one period within a quarter; missing counts those without, extra counts every other pulse.
+    conversions lists (integrate start, seconds after rst_n rose, complete, after the wake count, marked).
+    """
+    clock, _ = crossings(times, signals["clk"], level)
+    if len(clock) < 3:
+        raise MeasureError("the clock has fewer than three rising edges")
+    period = float(numpy.median(numpy.diff(clock)))
+    cycles = math.ceil(wake / period - 1e-6)
+    releases, aborts = crossings(times, signals["rstn"], level)
+    holds = pulses(times, signals["hold_ph"], level)
+    starts, _ = crossings(times, signals["int_ph"], level)
+    marks = pulses(times, signals["valid"], level)
+    if not starts:
+        raise MeasureError("int_ph never rises, so there is no conversion to judge")
+
+    used, missing, conversions = set(), 0, []
+    for start in starts:
+        release = max((time for time in releases if time < start), default=None)
+        if release is None:
+            raise MeasureError(f"rst_n never rose before the conversion that integrates at {start * 1e9:.3f} ns")
+        since = start - release
+        if since >= (cycles + 3) * period:
+            after = True
+        elif since < (cycles + 2) * period:
+            after = False
+        else:
+            raise MeasureError(f"the conversion that integrates at {start * 1e9:.3f} ns begins within a clock period "
+                               "of the end of the wake count, where either answer is right")
+        hold = next(((begin, end) for begin, end in holds if begin > start), None)
+        complete = (hold is not None and hold[1] < times[-1] and hold[1] - hold[0] >= (HOLD_CYCLES + 0.5) * period
+                    and not any(start <= time <= hold[1] for time in aborts))
+        marked = False
+        if complete and after:
+            expected = hold[0] + HOLD_CYCLES * period
+            for index, (rise, fall) in enumerate(marks):
+                if index not in used and abs(rise - expected) <= period / 2 and abs(fall - rise - period) <= period / 4:
+                    used.add(index)
+                    marked = True
+                    break
+            missing += not marked
+        conversions.append((start, since, complete, after, marked))
+    return missing, len(marks) - len(used), conversions
+
+
+def report_valid(folder):
+    names, values = read_raw(folder / "stress.raw")
+    index = {name[2:-1] if name.startswith("v(") else name: at for at, name in enumerate(names)}
+    absent = [name for name in ("clk", "rstn", "int_ph", "hold_ph", "valid", "vddd") if name not in index]
+    if absent:
+        raise MeasureError(f"stress.raw holds no {', '.join(absent)}")
+    signals = {name: values[:, index[name]] for name in ("clk", "rstn", "int_ph", "hold_ph", "valid")}
+    level = float(values[:, index["vddd"]].max()) / 2
+    missing, extra, conversions = valid_marks(values[:, 0], signals, level)
+    lines = [f"valid_missing = {missing}", f"valid_extra = {extra}",
+             f"valid_marked = {sum(marked for *_, marked in conversions)}"]
+    for number, (start, since, complete, after, marked) in enumerate(conversions):
+        state = "cut short" if not complete else "after the wake count" if after else "before the wake count"
+        lines.append(f"* valid, conversion {number}: integrates {since * 1e9:.1f} ns after rst_n rose, "
+                     f"{state}, {'marked' if marked else 'not marked'}")
+    return lines
+
+
 # GAIN
 
 def slope(charges, values):
@@ -454,7 +551,8 @@ def report_operating(folder):
 
 
 COMMANDS = {
-    "convert": lambda folder, rest: report_convert(folder, float(os.environ["SIGNOFF_VDD"])) + report_stress(folder, rest[0], rest[1], rest[2:]),
+    "convert": lambda folder, rest: report_convert(folder, float(os.environ["SIGNOFF_VDD"])) + report_stress(folder, rest[0], rest[1], rest[2:])
+    + report_valid(folder),
     "gain": lambda folder, rest: report_gain(folder, 12),
     "settle": lambda folder, rest: report_settle(folder),
     "loop": lambda folder, rest: report_loop(folder),

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,9 @@ import measure  # noqa: E402
 
 SPICE_ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
                           r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+SEQUENCER = "build/rtl/sequencer.vvp"
 
 
 class BenchError(Exception):
@@ -98,10 +102,23 @@ quit
 SLEW_CHARGE = 80e-15
 
 
+def copy_sequencer(folder):
+    """The compiled sequencer in the run folder, where the column rig names it."""
+    sequencer = ROOT / SEQUENCER
+    if not sequencer.is_file():
+        raise BenchError(f"{SEQUENCER} is missing; make rtl builds it")
+    shutil.copyfile(sequencer, folder / sequencer.name)
+
+
 def settle_deck(folder):
-    """The settling bench with the column rig inlined, saving the charge meter and the phases as well."""
+    """The settling bench with the column rig beside it, saving the charge meter and the phases as well."""
     deck = (ROOT / "benches/settle.sp").read_text().split("\n", 1)[1]
-    rig = (ROOT / "benches/column.inc").read_text().replace("$ROOT", str(ROOT))
+    # ngspice lowers the case of the path that d_cosim is given, so the rig names the sequencer's copy in the
+    # run folder and never the checkout's path.
+    rig, named = re.subn(rf'sim_args=\["\$ROOT/{re.escape(SEQUENCER)}"\]', f'sim_args=["./{Path(SEQUENCER).name}"]',
+                         (ROOT / "benches/column.inc").read_text())
+    if named != 1 or "$ROOT" in rig:
+        raise BenchError(f"benches/column.inc no longer names $ROOT/{SEQUENCER} once for d_cosim")
     (folder / "column.inc").write_text(rig)
     deck = deck.replace(".include ../cells/colamp.spice", f".include {ROOT}/cells/colamp.spice")
     # The deck's own supplies serve a run by hand; the corner's come from signoff's header, and in ngspice
@@ -190,6 +207,7 @@ def main():
     rise, fall = slew_rates(folder)
 
     # Column run: the settling bench itself
+    copy_sequencer(folder)
     log = ngspice(folder, "column", settle_deck(folder))
     found, circuit, stimulus = column_levels(folder, log)
     reset_end = first_fall(stimulus, 1, vddd / 2)

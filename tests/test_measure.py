@@ -514,5 +514,144 @@ class Stress(unittest.TestCase):
             measure.deck_devices("title\nxdut 1 2 3 top\n", "xdut", measure.subcircuits(STRESS_CELLS))
 
 
+
+PERIOD = 5e-9
+
+
+def logic_wave(times, intervals, high=1.2, edge=50e-12):
+    """A logic level that is high over each (start, end) interval, with linear edges."""
+    points, levels = [0.0], [0.0]
+    for start, end in intervals:
+        points += [start, start + edge, end, end + edge]
+        levels += [0.0, high, high, 0.0]
+    points.append(times[-1] + 1.0)
+    levels.append(0.0)
+    return numpy.interp(times, points, levels)
+
+
+class ValidMarks(unittest.TestCase):
+    """Conversions every 95 ns from 432.6 ns, rst_n released at 61 ns: the wake count of 100 periods ends
+    between the second conversion (466.6 ns after the release) and the third (561.6 ns)."""
+
+    def run_marks(self, starts=None, release=61e-9, aborts=(), marks=None, period=PERIOD, end=1.2e-6):
+        times = numpy.arange(0.0, end, 0.02e-9)
+        starts = [432.6e-9 + 95e-9 * k for k in range(8)] if starts is None else starts
+        holds = [(start + 8 * period, start + 12 * period) for start in starts]
+        if marks is None:
+            marks = [(hold + 3 * period, hold + 4 * period) for (hold, _), start in zip(holds, starts)
+                     if start - release > 515e-9]
+        rstn = [(release, end)]
+        for fall, rise in aborts:
+            rstn = rstn[:-1] + [(rstn[-1][0], fall), (rise, end)]
+        clock = [(period / 2 + period * k, period * (k + 1)) for k in range(int(end / period))]
+        signals = {
+            "clk": logic_wave(times, clock),
+            "rstn": logic_wave(times, rstn),
+            "int_ph": logic_wave(times, [(start, start + 7 * period) for start in starts]),
+            "hold_ph": logic_wave(times, holds),
+            "valid": logic_wave(times, marks),
+        }
+        return measure.valid_marks(times, signals, 0.6)
+
+    def test_every_conversion_after_the_wake_count_marked(self):
+        missing, extra, conversions = self.run_marks()
+        self.assertEqual((missing, extra), (0, 0))
+        self.assertEqual([marked for *_, marked in conversions], [False, False] + [True] * 6)
+        self.assertEqual([after for _, _, _, after, _ in conversions], [False, False] + [True] * 6)
+        self.assertAlmostEqual(conversions[2][1], 561.6e-9, delta=0.1e-9)
+
+    def test_missing_pulse(self):
+        holds = [432.6e-9 + 95e-9 * k + 40e-9 for k in range(8)]
+        marks = [(hold + 15e-9, hold + 20e-9) for hold in holds[2:5] + holds[6:]]
+        self.assertEqual(self.run_marks(marks=marks)[:2], (1, 0))
+
+    def test_pulse_before_the_wake_count_is_extra(self):
+        holds = [432.6e-9 + 95e-9 * k + 40e-9 for k in range(8)]
+        marks = [(hold + 15e-9, hold + 20e-9) for hold in holds[1:]]
+        self.assertEqual(self.run_marks(marks=marks)[:2], (0, 1))
+
+    def test_late_or_long_pulse_is_missing_and_extra(self):
+        holds = [432.6e-9 + 95e-9 * k + 40e-9 for k in range(8)]
+        late = [(hold + 15e-9, hold + 20e-9) for hold in holds[2:]]
+        late[3] = (late[3][0] + PERIOD, late[3][1] + PERIOD)
+        self.assertEqual(self.run_marks(marks=late)[:2], (1, 1))
+        early = [(hold + 15e-9, hold + 20e-9) for hold in holds[2:]]
+        early[3] = (early[3][0] - PERIOD, early[3][1] - PERIOD)
+        self.assertEqual(self.run_marks(marks=early)[:2], (1, 1))
+        long = [(hold + 15e-9, hold + 20e-9) for hold in holds[2:]]
+        long[0] = (long[0][0], long[0][1] + PERIOD)
+        self.assertEqual(self.run_marks(marks=long)[:2], (1, 1))
+
+    def test_two_pulses_for_one_conversion(self):
+        holds = [432.6e-9 + 95e-9 * k + 40e-9 for k in range(8)]
+        marks = [(hold + 15e-9, hold + 20e-9) for hold in holds[2:]] + [(holds[7] + 30e-9, holds[7] + 35e-9)]
+        self.assertEqual(self.run_marks(marks=sorted(marks))[:2], (0, 1))
+
+    def test_conversion_cut_short_and_the_wake_count_after_it(self):
+        # rst_n low from 10 ns into the integrate of conversion 4 for 8 ns: conversion 4 is cut short, and the
+        # wake count starts again, so conversions 5 to 7 come before it
+        start = 432.6e-9 + 95e-9 * 4
+        holds = [432.6e-9 + 95e-9 * k + 40e-9 for k in range(8)]
+        marks = [(hold + 15e-9, hold + 20e-9) for hold in holds[2:4]]
+        missing, extra, conversions = self.run_marks(aborts=[(start + 10e-9, start + 18e-9)], marks=marks)
+        self.assertEqual((missing, extra), (0, 0))
+        self.assertFalse(conversions[4][2])
+        self.assertEqual([after for _, _, _, after, _ in conversions[5:]], [False] * 3)
+        marked = marks + [(holds[4] + 15e-9, holds[4] + 20e-9)]
+        self.assertEqual(self.run_marks(aborts=[(start + 10e-9, start + 18e-9)], marks=marked)[:2], (0, 1))
+
+    def test_wake_count_boundary(self):
+        # 100 periods of wake plus two synchroniser edges and the edge that starts integrate
+        self.assertTrue(self.run_marks(starts=[61e-9 + 516e-9])[2][0][3])
+        self.assertFalse(self.run_marks(starts=[61e-9 + 509e-9], marks=[])[2][0][3])
+        with self.assertRaises(MeasureError):
+            self.run_marks(starts=[61e-9 + 512e-9])
+
+    def test_wake_count_follows_the_clock_period(self):
+        # At 10 ns the 0.5 us target is 50 periods, so 516 ns after the release is well past it
+        starts = [61e-9 + 540e-9]
+        holds = [start + 80e-9 for start in starts]
+        marks = [(hold + 30e-9, hold + 40e-9) for hold in holds]
+        missing, extra, conversions = self.run_marks(starts=starts, marks=marks, period=10e-9)
+        self.assertEqual((missing, extra), (0, 0))
+        self.assertTrue(conversions[0][4])
+
+    def test_missing_edges_fail(self):
+        times = numpy.arange(0.0, 200e-9, 0.02e-9)
+        flat = numpy.zeros(len(times))
+        clock = logic_wave(times, [(2.5e-9 + PERIOD * k, PERIOD * (k + 1)) for k in range(39)])
+        high = logic_wave(times, [(61e-9, 200e-9)])
+        ramp = logic_wave(times, [(100e-9, 135e-9)])
+        with self.assertRaises(MeasureError):
+            measure.valid_marks(times, {"clk": flat, "rstn": high, "int_ph": ramp, "hold_ph": flat, "valid": flat}, 0.6)
+        with self.assertRaises(MeasureError):
+            measure.valid_marks(times, {"clk": clock, "rstn": high, "int_ph": flat, "hold_ph": flat, "valid": flat}, 0.6)
+        with self.assertRaises(MeasureError):
+            measure.valid_marks(times, {"clk": clock, "rstn": flat + 1.2, "int_ph": ramp, "hold_ph": flat, "valid": flat}, 0.6)
+
+    def test_report_from_a_rawfile(self):
+        times = numpy.arange(0.0, 300e-9, 0.05e-9)
+        clock = logic_wave(times, [(2.5e-9 + PERIOD * k, PERIOD * (k + 1)) for k in range(59)])
+        rstn = logic_wave(times, [(11e-9, 300e-9)])
+        starts = [102.6e-9, 197.6e-9]
+        integrate = logic_wave(times, [(start, start + 35e-9) for start in starts])
+        hold = logic_wave(times, [(start + 40e-9, start + 60e-9) for start in starts])
+        names = ["time", "v(clk)", "v(rstn)", "v(int_ph)", "v(hold_ph)", "v(valid)", "v(vddd)"]
+        with tempfile.TemporaryDirectory() as folder:
+            rows = numpy.column_stack([times, clock, rstn, integrate, hold, numpy.zeros(len(times)),
+                                       numpy.full(len(times), 1.2)])
+            write_raw(Path(folder) / "stress.raw", names, rows)
+            lines = measure.report_valid(Path(folder))
+            self.assertIn("valid_missing = 0", lines)
+            self.assertIn("valid_extra = 0", lines)
+            self.assertIn("* valid, conversion 1: integrates 186.6 ns after rst_n rose, before the wake count, not marked", lines)
+            write_raw(Path(folder) / "stress.raw", names[:5] + names[6:], numpy.delete(rows, 5, axis=1))
+            with self.assertRaises(MeasureError):
+                measure.report_valid(Path(folder))
+            (Path(folder) / "stress.raw").write_text("garbled\n")
+            with self.assertRaises(MeasureError):
+                measure.report_valid(Path(folder))
+
+
 if __name__ == "__main__":
     unittest.main()

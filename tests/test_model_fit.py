@@ -3,6 +3,7 @@ import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy
 
@@ -139,7 +140,22 @@ class SettleDeck(unittest.TestCase):
         self.assertNotRegex(deck, r"(?m)^\.param vdd")
         self.assertIn("wrdata stimulus.txt v(qmeter) v(rst_ph) v(hold_ph)", deck)
         self.assertNotIn("$ROOT", rig)
+        self.assertNotIn(str(bench.ROOT), rig)
+        self.assertIn('sim_args=["./sequencer.vvp"]', rig)
         self.assertNotIn(".end\n", deck[-10:])
+
+    def test_sequencer_copied_into_the_run_folder(self):
+        with tempfile.TemporaryDirectory() as folder, tempfile.TemporaryDirectory() as checkout:
+            (Path(checkout) / "build/rtl").mkdir(parents=True)
+            (Path(checkout) / "build/rtl/sequencer.vvp").write_text("#! vvp\n")
+            with mock.patch.object(bench, "ROOT", Path(checkout)):
+                bench.copy_sequencer(Path(folder))
+            self.assertEqual((Path(folder) / "sequencer.vvp").read_text(), "#! vvp\n")
+
+    def test_missing_sequencer_fails(self):
+        with tempfile.TemporaryDirectory() as folder, tempfile.TemporaryDirectory() as checkout:
+            with mock.patch.object(bench, "ROOT", Path(checkout)), self.assertRaises(bench.BenchError):
+                bench.copy_sequencer(Path(folder))
 
 
 if __name__ == "__main__":
