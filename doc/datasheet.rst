@@ -118,13 +118,13 @@ and bias are their extracted layouts in the whole column. The three corners are 
      - flow
    * - Setup slack at 200 MHz, slow and fast, 5% derate, ns
      - ≥ 0
-     - 2.461
+     - 1.733
      - slow and fast
      - routed layout
      - flow
    * - Hold slack, slow and fast, 5% derate, ns
      - ≥ 0
-     - 0.080
+     - 0.075
      - slow and fast
      - routed layout
      - flow
@@ -227,7 +227,10 @@ Pins
      - reset and hold phases from the sequencer, vddd levels
 
 The sequencer (rtl/sequencer.sv) has the inputs clk (200 MHz), rst_n (asynchronous, active low), start
-and int_cycles[3:0], and the registered outputs rst_ph, int_ph, hold_ph and adc_track.
+and int_cycles[3:0], and the registered outputs rst_ph, int_ph, hold_ph, adc_track and valid. rst_n is
+asserted at once and released through a two-flop synchroniser, so the first reset after a release lasts
+seven cycles. valid is high in the idle cycle of a conversion that ran whole and began to integrate at
+least 100 cycles (0.5 us) after the synchronised release, the bias start-up target.
 
 Phases
 ------
@@ -241,52 +244,61 @@ Phases
      - int_ph
      - hold_ph
      - adc_track
+     - valid
    * - reset
      - 5, longer while start is low
      - 1
      - 0
      - 0
      - 0
-   * - gap
-     - 1
-     - 0
-     - 0
-     - 0
      - 0
    * - gap
      - 1
      - 0
      - 0
      - 0
+     - 0
+     - 0
+   * - gap
      - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
    * - integrate
      - int_cycles, at least 4
      - 0
      - 1
      - 0
      - 1
+     - 0
    * - gap
      - 1
      - 0
      - 0
      - 0
      - 1
+     - 0
    * - hold
      - 3
      - 0
      - 0
      - 1
      - 1
+     - 0
    * - idle
      - 1
      - 0
      - 0
      - 1
      - 0
+     - 1 after the wake count
 
 A nominal conversion (int_cycles = 7) takes 19 cycles, 95 ns. The array starts its charge transfer on the
 rising int_ph and may give charge back only once hold_ph has risen. The ADC samples when adc_track falls
-and converts while its switch is open, through idle and the whole reset.
+and converts while its switch is open, through idle and the whole reset. It keeps the result only if
+valid is high at the clock edge that ends idle. A conversion cut short by rst_n is never marked.
 
 Curves
 ------

@@ -65,7 +65,9 @@ run; the model is simulated against the column with the extracted blocks.
 | Failed checks of the sequencer bench | 0 | 0 | | | model and RTL | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | Routing and antenna violations of the sequencer | 0 | 0 | | | routed | flow |
-| Setup and hold slack at 200 MHz, worst of slow and fast, 5% derate, ns | ≥ 0 | 2.461, 0.080 | | | routed | flow |
+| Setup and hold slack at 200 MHz, worst of slow and fast, 5% derate, ns | ≥ 0 | 1.733, 0.075 | | | routed | flow |
+| Complete conversions after the wake count without their valid pulse | 0 (own) | 0 | 0 | 0 | RTL in the column | convert |
+| Valid pulses that mark no such conversion | 0 (own) | 0 | 0 | 0 | RTL in the column | convert |
 | Reset switch open after rst_ph falls, ns | ≤ 3 (own) | 0.84 | 1.12 | 0.78 | schematic | shifter |
 | Same at ss, 0 C, vddd 1.08 V, vdda 3.6 V, ns | ≤ 3 (own) | | 1.02 | | schematic | shifter |
 | RC·gm7 over outputs of 0.3 to 0.9 V, ±% | ≤ 3 (own) | 0.67 | 0.49 | 1.11 | schematic | operating |
@@ -113,12 +115,17 @@ everything:
 
 ```
 make convert    # typical-corner conversion sequence, held outputs against Q/Cf
-make test       # unit tests, the kit-rule measurement, the model in Verilator, then signoff run --release on every configuration (.ci/run)
+make test       # unit tests, the kit-rule measurement, the model in Verilator, then signoff run --release on every configuration
 ```
 
 Single parts: `make model` (model bench at tt), `make logic` (sequencer bench and reset test), `make flow`
 (the stock OpenROAD flow into build/flow) and `make flow-png`. `make plots` reruns the datasheet's benches
 into build/plots and redraws doc/plots; it needs matplotlib (`python3 -m pip install matplotlib`).
+Every target that simulates builds the sequencer, the node list and the drawn blocks that it needs, so
+each works from a fresh clone. .ci/run runs `make convert` and `make test` in a copy of the checkout
+under a path with a capital letter, because ngspice lowers the case of the path that d_cosim is given.
+Plain decks name the sequencer as `$ROOT/build/rtl/sequencer.vvp`, which signoff links into each run
+folder, and the model bench copies it into its own.
 
 `make test` builds the sequencer for d_cosim, the node list of the device-voltage measurement and the
 drawn blocks (build/gds), prints signoff/pending before the sign-off, and runs `signoff run --release` on
@@ -137,11 +144,36 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 | feedback | vdda vssa sum out bl rst rstb hold holdb nw nwh | Cf 100 fF cap_cmim, reset TG (4 um NMOS) and hold TG with dummy switches at sum, switch wells on the shifter rails |
 | levelshift | vdda vddd vssa in out outb vhi | latch shifter and drivers on a rail vhi about 0.85 V below vdda, so no device sees more than 3.3 V at vdda = 3.6 V; its rail is a port for the switch wells |
 | colamp | vdda vddd vssa vref bl out rst_ph hold_ph | the five blocks above with two level shifters and estimated wire loads (cparasitic) for the undrawn wiring |
-| sequencer (rtl/sequencer.sv) | clk rst_n start int_cycles[3:0] rst_ph int_ph hold_ph adc_track | reset 5, two gap cycles, integrate int_cycles (at least 4), gap 1, hold 3, idle 1 cycles; waits in reset while start is low; registered outputs |
+| sequencer (rtl/sequencer.sv) | clk rst_n start int_cycles[3:0] rst_ph int_ph hold_ph adc_track valid | reset 5, two gap cycles, integrate int_cycles (at least 4), gap 1, hold 3, idle 1 cycles; waits in reset while start is low; rst_n through a two-flop synchroniser; registered outputs |
 
 The nuller's ports carry the output and vbp6 because its replica sits at the output level and its
 follower hangs on the output stage's local line. The ADC switch (adc_track) is open through idle and the
 whole reset, and closes one whole cycle after rst_ph falls, so a nominal conversion takes 19 cycles.
+
+### Sequencer
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | input | 200 MHz clock |
+| rst_n | input | reset, active low, asserted at once and released through a two-flop synchroniser |
+| start | input | ends reset once its five cycles are done; low keeps the sequencer in reset |
+| int_cycles[3:0] | input | integrate cycles, taken as the conversion leaves reset, at least 4 |
+| rst_ph | output | reset TG closed |
+| int_ph | output | integrate; the array starts its transfer on the rising edge |
+| hold_ph | output | hold TG open, through hold and idle |
+| adc_track | output | ADC switch closed |
+| valid | output | high in the idle cycle of a complete conversion that began to integrate after the wake count |
+| WAKE_CYCLES | parameter | cycles after the synchronised release before a conversion can be marked, 100 (0.5 us at 200 MHz, the bias start-up target) |
+
+Every flip-flop except the synchroniser's two takes the synchronised reset, so the first reset after rst_n
+rises lasts two cycles more than the five of the phase table, and a glitch on rst_n still gives whole
+cycles of reset. The ADC samples as adc_track falls at the end of hold, and valid is high in the idle
+cycle that follows, so the ADC keeps its result when valid is high at the edge that ends idle. A conversion
+that rst_n cuts short never reaches idle, and rst_n during idle clears valid before that edge, so neither
+is marked. The wake count restarts with every release of rst_n.
+
+An int_cycles with an unknown bit as a conversion leaves reset is reported by a simulation error and
+taken as 4 cycles, so the phases go on. Synthesis sees every value listed and no such branch.
 
 ## Layout
 
@@ -174,11 +206,13 @@ against Q/Cf measures Cf at its own corner on a second feedback instance. The AD
 into 1 pF; its capacitor keeps the sample until the end of the next reset, where the decks read it, and
 is then preset to a residue during the first gap cycle. The whole-column decks start from zero supplies,
 which ngspice solves only through its transient fallback for the operating point, and then ramp both
-supplies in 50 ns, so the bias, the shifter latches and the sequencer start as on a real power-up.
+supplies in 50 ns, so the bias, the shifter latches and the sequencer start as on a real power-up. rst_n
+is released at 61 ns, and start is held low until the first conversion is due, so the decks keep their
+conversion times and the sequencer's wake count runs from just after the ramp.
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| convert | whole column, conversions of 0, 15, 30, 45, 60, 0, 100 and 0 fC, ADC preset to 0 V and 0.9 V in turn | error_pct, overload_pct, injection_mv, power_mw and power in each phase, stress_v, forward_v, cf_ff, bl_low_mv |
+| convert | whole column, conversions of 0, 15, 30, 45, 60, 0, 100 and 0 fC, ADC preset to 0 V and 0.9 V in turn | error_pct, overload_pct, injection_mv, power_mw and power in each phase, stress_v, forward_v, cf_ff, bl_low_mv, valid_missing, valid_extra |
 | settle | whole column, a zero-charge conversion, then one of 400 mV·Cf with int_cycles = 15; the sink level is set during start-up from a copy of the sink fired into a held bitline | settling_ns, step_mv, tail_pct |
 | gain | whole column, 0 to 66 fC rising then falling (outputs 0.3 to 0.9 V at slow) | gain_error_pct for each order |
 | loop | bias, ota, nuller, feedback and two level shifters, Middlebrook double injection at the OTA output, integrate at 0.3, 0.6 and 0.9 V with the ADC load, reset without it | phase_margin_deg (worst output), pm_reset_deg, ugf_mhz, loop_gain_db |
@@ -200,7 +234,7 @@ The command benches of the main configuration:
 | Bench | Runs | Prints |
 |---|---|---|
 | model | model/bench.py: loop gain, charge transfer and a slew step on the loop deck's circuit, the settling bench, then the model on the settling bench's charge and phases (doc/model.rst) | settling_error_pct, the model's parameters, cf_ff |
-| logic | tb/run.py: tb/sequencer_tb.sv (the sequencer around the model with an array and an ADC of 20 to 60 ns) and tb/reset_tb.sv in Icarus | failures, unknown_outputs |
+| logic | tb/run.py: tb/sequencer_tb.sv (the sequencer around the model with an array and an ADC of 20 to 60 ns; rst_n in every phase, glitches and releases near a clock edge, unknown int_cycles, valid before and after the wake count) and tb/reset_tb.sv in Icarus | failures, unknown_outputs |
 | flow | flow/run.sh: the stock OpenROAD flow on sg13g2_stdcell at 200 MHz, then each timing corner on its own | violations, setup_slack_ns, hold_slack_ns |
 
 The noise deck (benches/noise.sp) is an ordinary bench; its figure is an estimate from .noise, because
@@ -219,7 +253,9 @@ Planted faults, each a patch applied to a copy:
 
 model/colamp_model.sv serves the accelerator's simulations. Compile it with the accelerator's sources
 (`iverilog -g2012`, or Verilator with `--timing`), one instance a column, with rst_ph and hold_ph from the
-sequencer and the array's running charge on bl_charge.
+sequencer and the array's running charge on bl_charge. The model holds an output for every conversion,
+so the accelerator's ADC model should keep a held value only where the sequencer's valid marks it, as
+tb/sequencer_tb.sv checks.
 
 | Port | Type | Meaning |
 |---|---|---|
