@@ -3,7 +3,7 @@ RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
 DRAWN := bias ota nuller
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl stress layout kitrules test unit model-verilator signoff convert model logic flow flow-png plots crossings compare offset300 clean
+.PHONY: all rtl stress layout kitrules wells test unit model-verilator signoff convert model logic flow flow-png plots crossings compare offset300 clean
 
 all: rtl stress layout
 
@@ -29,6 +29,10 @@ build/gds/%.gds: layout/draw.py
 # The project's own measurement of LU.b and the wide-metal spacing rules on every drawn block
 kitrules: layout
 	python3 layout/kitrules.py $(DRAWN:%=build/gds/%.gds)
+
+# Area and perimeter of every n-well of the drawn blocks, for the well junctions in cells/column.spice
+wells: layout
+	python3 layout/wells.py $(DRAWN:%=build/gds/%.gds)
 
 # Project tests, then the whole sign-off on every configuration, with the release bars
 test: unit kitrules model-verilator signoff

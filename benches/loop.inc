@@ -8,11 +8,11 @@ rvref vref_src vref 1k
 
 * COLUMN
 * The blocks of colamp with the loop opened at the OTA output by the probe below.
-xbias vdda 0 ibias bias
+xbias vdda 0 ibias n1 bias
 xcolbias vdda vddd 0 ibias vbp colbias
 xrail vdda vddd 0 vbp vsw rail
-xota vdda 0 vref sum out_ota vbp x cz vbp6 ota
-xnuller vdda 0 vbp vbp6 x cz out nuller
+xota vdda 0 vref sum out_ota vbp x cz vbp6 tail drain6 ota
+xnuller vdda 0 vbp vbp6 x cz out n17 shift nuller
 xfeedback vdda 0 sum out bl rst rstb hold holdb vsw feedback
 xshift_rst vddd 0 rst_ph rst rstb vsw levelshift
 xshift_hold vddd 0 hold_ph hold holdb vsw levelshift
@@ -25,6 +25,15 @@ xw_bl bl 0 cparasitic c=8f
 xw_out out 0 cparasitic c=15f
 xw_vbp vbp 0 cparasitic c=10f
 xw_ibias ibias 0 cparasitic c=0.9p
+
+* WELL JUNCTIONS
+* As in cells/column.spice and cells/colamp.spice.
+xj_tail tail 0 ddnwpsub ab=223.2e-12 pb=59.76e-6
+xj_drain6 drain6 0 ddnwpsub ab=91.41e-12 pb=38.36e-6
+xj_vbp6 vbp6 0 ddnwpsub ab=29.10e-12 pb=22.52e-6
+xj_n17 n17 0 ddnwpsub ab=7.84e-12 pb=11.32e-6
+xj_shift shift 0 ddnwpsub ab=9.05e-12 pb=12.32e-6
+xj_n1 n1 0 ddnwpsub ab=10.08e-12 pb=13.48e-6
 
 * BITLINE AND ADC
 * The ADC switch is closed in integrate and open in reset.
@@ -46,10 +55,11 @@ iinj 0 out_ota dc 0 ac {iinj_ac}
 
 * A constant-gm bias has a zero-current solution and the shifters are latches, so the operating point
 * starts near the working one.
+.nodeset v(ibias)=1.3 v(xcolbias.vcg)=2.4 v(xcolbias.n1)=1.2
 .nodeset v(vbp)={vdd-1.05} v(x)=0.8 v(cz)=0.8 v(sum)=0.3 v(bl)=0.3 v(set)=0.3 v(out)={level} v(out_ota)={level}
-.nodeset v(xota.tail)=1.2 v(xota.mir)=0.8 v(xota.vcas)=1.25 v(xota.local)=0.8 v(xota.vbpc)={vdd-2.1}
-.nodeset v(vbp6)={vdd-1.05} v(xota.drain6)={vdd-1.05} v(xnuller.gate)=1.75 v(xnuller.top)=0.8
-.nodeset v(xnuller.d13)={min(level,0.65)} v(xnuller.shift)={level+0.9} v(xnuller.n17)={level+0.95} v(xota.s3)=0.25 v(xota.s4)=0.25
+.nodeset v(tail)=1.2 v(xota.mir)=0.8 v(xota.vcas)=1.25 v(xota.local)=0.8 v(xota.vbpc)={vdd-2.1}
+.nodeset v(vbp6)={vdd-1.05} v(drain6)={vdd-1.05} v(xnuller.gate)=1.75 v(xnuller.top)=0.8
+.nodeset v(xnuller.d13)={min(level,0.65)} v(shift)={level+0.9} v(n17)={level+0.95} v(xota.s3)=0.25 v(xota.s4)=0.25
 .nodeset v(rst)={closed*(vdd-0.8)} v(rstb)={(1-closed)*(vdd-0.8)} v(hold)=0 v(holdb)={vdd-0.8}
 .nodeset v(vsw)={vdd-0.8} v(xshift_rst.q)={closed*(vdd-0.8)} v(xshift_rst.qb)={(1-closed)*(vdd-0.8)}
 .nodeset v(xshift_rst.qi)={(1-closed)*(vdd-0.8)} v(xshift_rst.qbi)={closed*(vdd-0.8)}

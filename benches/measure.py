@@ -361,6 +361,26 @@ def startup_time(rows, band=0.01, least=1e-6):
     return max(0.0, max(outside, default=0.0) - ramp_end), final_current
 
 
+# SUPPLY SENSITIVITY
+
+def supply_sensitivity(rows, low=3.0, high=3.6, least=1e-6):
+    """Change of a current from supply low to supply high, in percent of its mean, per volt.
+
+    rows hold (supply, [current]) of a DC sweep in either direction, which must reach both supplies. The
+    current may flow either way but must keep its sign and exceed least.
+    """
+    def at(volts):
+        found = [values[0] for supply, values in rows if abs(supply - volts) < 1e-3]
+        if not found:
+            raise MeasureError(f"the sweep does not reach {volts:g} V")
+        return found[0]
+
+    first, last = at(low), at(high)
+    if first * last <= 0 or min(abs(first), abs(last)) < least:
+        raise MeasureError(f"the current is {first:g} A at {low:g} V and {last:g} A at {high:g} V, no working output")
+    return abs(last - first) / (high - low) / ((abs(first) + abs(last)) / 2) * 100
+
+
 # BENCH REPORTS
 
 CONVERSIONS = 8    # 0, 15, 30, 45, 60, 0, 100 and 0 fC
@@ -409,6 +429,13 @@ def report_startup(folder):
         seconds, current = startup_time(read_columns(folder / f"startup_{ramp}.txt", 2))
         lines += [f"startup_us = {seconds * 1e6:.6g}", f"final_ua = {current * 1e6:.6g}"]
     return lines
+
+
+def report_bias(folder):
+    rows = read_columns(folder / "output.txt", 1)
+    lines = [f"output_pct_per_v = {supply_sensitivity(rows):.6g}",
+             f"output_ua = {abs(next(values[0] for supply, values in rows if abs(supply - 3.3) < 1e-3)) * 1e6:.6g}"]
+    return lines + report_startup(folder)
 
 
 def read_cells(paths):
@@ -460,6 +487,7 @@ COMMANDS = {
     "loop": lambda folder, rest: report_loop(folder),
     "operating": lambda folder, rest: report_operating(folder),
     "startup": lambda folder, rest: report_startup(folder),
+    "bias": lambda folder, rest: report_bias(folder),
 }
 
 
@@ -472,7 +500,7 @@ def main(argv):
             return 1
         return 0
     if len(argv) < 2 or argv[1] not in COMMANDS or (argv[1] == "convert") != (len(argv) > 4):
-        print("usage: measure.py convert DECK INSTANCE CELL...|gain|settle|startup|loop|operating (in a signoff run folder named by SIGNOFF_DIR)\n"
+        print("usage: measure.py convert DECK INSTANCE CELL...|gain|settle|startup|bias|loop|operating (in a signoff run folder named by SIGNOFF_DIR)\n"
               "       measure.py save-lines DECK INSTANCE CELL...", file=sys.stderr)
         return 2
     try:

@@ -21,7 +21,9 @@ vout out 0 0.6
 
 * NULLER
 * M16 is the only dc path to cz, which therefore sits at x with no current in M16.
-xdut vdda 0 vbp vbp6 x cz out nuller
+xdut vdda 0 vbp vbp6 x cz out n17 shift nuller
+xj_n17 n17 0 ddnwpsub ab=7.84e-12 pb=11.32e-6
+xj_shift shift 0 ddnwpsub ab=9.05e-12 pb=12.32e-6
 itest 0 cz dc 0 ac 1m                 $ 1 mA, so the volts across M16 read as kohm
 
 .control

@@ -9,9 +9,12 @@ iref vbp 0 20u
 
 * AMPLIFIER
 * A 3 kohm resistor stands in for the nuller between x and cz.
-xota vdda 0 vref inn out vbp x cz vbp6 ota
+xota vdda 0 vref inn out vbp x cz vbp6 tail drain6 ota
 rnull x cz 3k
 cload out 0 1p
+xj_tail tail 0 ddnwpsub ab=223.2e-12 pb=59.76e-6
+xj_drain6 drain6 0 ddnwpsub ab=91.41e-12 pb=38.36e-6
+xj_vbp6 vbp6 0 ddnwpsub ab=29.10e-12 pb=22.52e-6
 
 * LOOP
 * The inductor closes unity feedback for the operating point and is open from 1 Hz up, where the

@@ -19,7 +19,7 @@ crst_ph rst_ph 0 10f
 chold_ph hold_ph 0 10f
 
 * SHIFTERS AND SWITCHES
-xbias vdda 0 ibias bias
+xbias vdda 0 ibias n1 bias
 xcolbias vdda vddd 0 ibias vbp colbias
 xrail vdda vddd 0 vbp vsw rail
 xlsr vddd 0 rst_ph rst rstb vsw levelshift

@@ -1,8 +1,9 @@
-.subckt ota vdda vssa inp inn out vbp x cz vbp6
+.subckt ota vdda vssa inp inn out vbp x cz vbp6 tail drain6
 
 * INPUT STAGE
 * The pair's n-well sits on its own common source, so no device of the pair sees more than about 1.5 V
-* to its well and the well can never lag the source during a supply ramp.
+* to its well and the well can never lag the source during a supply ramp. tail and drain6 are ports only
+* so that the parent can hang the junctions of their wells on them, because no extraction gives them.
 xm5 tail vbp vdda vdda sg13_hv_pmos w=64u l=1u ng=8        ; 8 x the 20 uA reference, 160 uA
 xm1 mir inn tail tail sg13_hv_pmos w=48u l=0.8u ng=8       ; gm1 near 0.5 mS, small input C for beta
 xm2 x inp tail tail sg13_hv_pmos w=48u l=0.8u ng=8         ; matches M1, WL 38 um2 for offset

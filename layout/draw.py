@@ -210,13 +210,12 @@ def draw_bias(b):
     # The left strip, S0 and S1 are kept 0.4 um apart and joined on Metal1, because abutted
     # ptap1 cells put their contact rows closer than Cnt.b.
     b.ptap(0, 0, 1, 24.4)
-    b.ptap(1.4, 0, 28.2, 1)
-    b.ptap(1.4, 23.4, 18.2, 1)
+    b.ptap(1.4, 0, 31.6, 1)
     for y in (0.5, 23.9):
         b.strap("Metal1", 0.5, y, 1.9, y, 0.6)
 
     # RB
-    rb = b.pcell("rppd", 28.4, 2.0, rotation=90, w="1u", l="26.4u", b=0)
+    rb = b.pcell("rppd", 31.8, 2.0, rotation=90, w="1u", l="26.4u", b=0)
     left_head, right_head = rb.metal[0], rb.metal[-1]
     b.box("Metal1", 0.5, left_head[1], left_head[2], left_head[3])
     src_x = (right_head[0] + right_head[2]) / 2
@@ -224,15 +223,17 @@ def draw_bias(b):
     b.strap("Metal1", src_x, (right_head[1] + right_head[3]) / 2, src_x, src_bus, 0.3)
 
     # MB1/MB2 ROW
-    # D B B A B B D, 8u/2u units. A is MB1, B the four units of MB2, D the dummies on vssa.
-    row = [b.mos("nmosHV", 2.4 + 3.4 * k, 4.6, 8, 2) for k in range(7)]
-    dummies, units, mb1 = [row[0], row[6]], [row[1], row[2], row[4], row[5]], row[3]
+    # D B B A O B B D, 8u/2u units. A is MB1, O its copy MBO for the output, B the four units of MB2,
+    # D the dummies on vssa. A and O sit at the centre of the B units, mirrored about it.
+    row = [b.mos("nmosHV", 2.4 + 3.4 * k, 4.6, 8, 2) for k in range(8)]
+    dummies, units, mb1, mbo = [row[0], row[7]], [row[1], row[2], row[5], row[6]], row[3], row[4]
     for dummy in dummies:
         _, y = b.gate(dummy, side="bottom")
         b.strap("Metal1", dummy.columns[0], y, dummy.columns[1], y)
         for k in (0, 1):
             b.column(dummy, k, 0.6)
     b.column(mb1, 0, 0.6)
+    b.column(mbo, 1, 0.6)
 
     for unit, (source, drain) in zip(units, [(0, 1), (0, 1), (1, 0), (1, 0)]):
         b.via(unit.columns[source], src_bus, 1, 2)
@@ -244,7 +245,7 @@ def draw_bias(b):
     # vbn gate line, MB1 diode
     vbn_x = 4.75
     band_a = b.band(mb1)
-    for device in units + [mb1]:
+    for device in units + [mb1, mbo]:
         b.gate(device)
     b.column(mb1, 1, band_a)
     b.strap("Metal1", vbn_x, band_a, units[3].gate_x(), band_a)
@@ -308,6 +309,31 @@ def draw_bias(b):
     x9, _ = b.gate(mb9)
     b.column(mb9, 0, band_b)
     b.strap("Metal1", mb9.columns[0], band_b, x9, band_b)
+
+    # OUTPUT CASCODE
+    # MBOC is drawn as MB2c, top in line with it, east of MB9. ob leaves MBO on Metal3 over the vbn gate
+    # line and lands on MBOC's source strap below it.
+    mboc = b.mos("nmosHV", mb9.right + 0.9, top - 8, 16, 1, ng=2)
+    b.ptap(1.4, 23.4, mboc.right + 0.3 - 1.4, 1)
+    ob_y = b.band(mboc, "bottom")
+    for k in (0, 2):
+        b.column(mboc, k, ob_y)
+    ob_x = mbo.columns[0]
+    b.strap("Metal1", ob_x, ob_y, mboc.columns[2], ob_y)
+    b.via(ob_x, 10.6, 1, 3)
+    b.strap("Metal3", ob_x, 10.6, ob_x, ob_y)
+    b.via(ob_x, ob_y, 1, 3)
+
+    # vcn on Metal2 over MB9
+    for finger in (0, 1):
+        b.gate(mboc, finger)
+    b.strap("Metal1", mboc.gate_x(0), band_b, mboc.gate_x(1), band_b)
+    b.via(mboc.gate_x(0), band_b, 1, 2)
+    b.strap("Metal2", vcn_x, band_b, mboc.gate_x(0), band_b)
+
+    # ibias
+    ibias_x, ibias_y = mboc.columns[1], 18.2
+    b.via(ibias_x, ibias_y, 1, 3)
 
     # PMOS IN THE VDDA WELL
     # Every vdda source drops onto the ntap rail on Metal1.
@@ -392,7 +418,8 @@ def draw_bias(b):
     # PORTS
     b.label("vssa", "Metal1", 0.5, 0.5)
     b.label("vdda", "Metal1", rail.left + 0.5, rail_y)
-    b.label("vbp", "Metal3", vbp_x, 25.0)
+    b.label("ibias", "Metal3", ibias_x, ibias_y)
+    b.label("n1", "Metal3", n1_x, n1_y)
 
 
 # OTA
@@ -769,6 +796,8 @@ def draw_ota(b):
     b.label("cz", "Metal3", east - 0.5, cz_y)
     b.label("vbp", "Metal2", 0.5, vbp_y)
     b.label("vbp6", "Metal2", east - 0.4, vbp_y)
+    b.label("tail", "Metal3", track["tail"], m5_drain)
+    b.label("drain6", "Metal3", m6.columns[1], drain6_y)
 
 
 # NULLER
@@ -879,10 +908,11 @@ def draw_nuller(b):
     b.column(m19, 0, gate_y)
     b.via(m19.columns[0], gate_y, 1, 2)
 
-    # M19 diode
+    # M19 diode, its drain on n17
     x19, y19 = b.gate(m19, side="bottom")
     b.column(m19, 1, y19)
-    b.strap("Metal1", x19, y19, m19.columns[1], y19)
+    n17_x = m19.columns[1] + 0.2
+    b.strap("Metal1", x19, y19, n17_x, y19)
 
     # SHIFT AND N17 WELLS
     # Both sit 2.0 um above the vdda well, so the rail's nBuLay keeps 2.2 um from them (NBL.d). Each
@@ -898,7 +928,7 @@ def draw_nuller(b):
     n17_tap = b.ntap(m17c.right - 1, m17c.top + 0.5, 1, 1)
     b.box("NWell", m17c.left - 0.62, wells, vdda_right, n17_tap.top + 0.62)
 
-    # shift to M18, its well, M17c, M19 and M15
+    # shift to M18, its well, M17c and M15
     shift_x = m18.columns[1]
     m18_mid = (m18.bottom + m18.top) / 2
     m17c_mid = (m17c.bottom + m17c.top) / 2
@@ -906,15 +936,18 @@ def draw_nuller(b):
     b.via(shift_x, m18_mid, 1, 3)
     b.via(m17c.columns[0], m17c_mid, 1, 3)
     b.strap("Metal3", shift_x, m17c_mid, m17c.columns[0], m17c_mid)
-    b.via(shift_x, y19, 1, 3)
-    b.strap("Metal3", shift_x, y19, shift_x, m18_mid)
+    b.strap("Metal3", shift_x, low, shift_x, m18_mid)
     x15, _ = b.gate(m15, side="bottom")
     b.via(x15, low, 1, 3)
     b.strap("Metal3", x15, low, shift_x, low)
 
-    # n17 from the M17 drain to M17c and its well
+    # n17 from the M17 drain to M17c and its well, and down to M19 on Metal4 past the shift riser
     n17_y = wells - 0.5
     drain17_y = (m17.bottom + m17.top) / 2
+    b.via(n17_x, y19, 1, 4)
+    b.strap("Metal4", n17_x, y19, n17_x, drain17_y)
+    b.via(n17_x, drain17_y, 2, 4)
+    b.strap("Metal2", m17.columns[1], drain17_y, n17_x, drain17_y)
     b.column(m17c, 1, (n17_tap.bottom + n17_tap.top) / 2)
     b.via(m17.columns[1], drain17_y, 1, 2)
     b.strap("Metal2", m17.columns[1], drain17_y, m17.columns[1], n17_y)
@@ -944,6 +977,8 @@ def draw_nuller(b):
     b.label("out", "Metal3", out_x, out_y)
     b.label("x", "Metal2", edge, x_y)
     b.label("cz", "Metal2", edge, cz_y)
+    b.label("n17", "Metal2", m17c.columns[1], n17_y)
+    b.label("shift", "Metal3", shift_x, m18_mid)
 
 
 BLOCKS = {"bias": draw_bias, "ota": draw_ota, "nuller": draw_nuller}

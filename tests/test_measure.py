@@ -262,6 +262,51 @@ class Startup(unittest.TestCase):
                 measure.report_startup(Path(folder))
 
 
+def supply_sweep(slope_pct, current=-20e-6, low=2.9, high=3.7, step=0.05):
+    """A sinking current that moves by slope_pct of its value at 3.3 V for every volt."""
+    count = round((high - low) / step)
+    return [(low + step * k, [current * (1 + slope_pct / 100 * (low + step * k - 3.3))]) for k in range(count + 1)]
+
+
+class SupplySensitivity(unittest.TestCase):
+    def test_known_slope(self):
+        self.assertAlmostEqual(measure.supply_sensitivity(supply_sweep(0.5)), 0.5, delta=1e-4)
+        self.assertAlmostEqual(measure.supply_sensitivity(supply_sweep(2.0)), 2.0, delta=1e-3)
+
+    def test_sign_of_current_and_of_slope(self):
+        self.assertAlmostEqual(measure.supply_sensitivity(supply_sweep(-0.5)), 0.5, delta=1e-4)
+        self.assertAlmostEqual(measure.supply_sensitivity(supply_sweep(0.5, current=20e-6)), 0.5, delta=1e-4)
+
+    def test_either_sweep_direction(self):
+        rows = supply_sweep(0.8)
+        self.assertAlmostEqual(measure.supply_sensitivity(rows[::-1]), measure.supply_sensitivity(rows), places=12)
+
+    def test_only_the_range_counts(self):
+        rows = [(volts, [-20e-6 * (1 + (0.1 if volts > 3.65 else 0.0))]) for volts, _ in supply_sweep(0.0)]
+        self.assertAlmostEqual(measure.supply_sensitivity(rows), 0.0, places=12)
+
+    def test_short_sweep_fails(self):
+        rows = [row for row in supply_sweep(0.5) if row[0] < 3.55]
+        with self.assertRaises(MeasureError):
+            measure.supply_sensitivity(rows)
+
+    def test_dead_or_reversed_output_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.supply_sensitivity(supply_sweep(0.5, current=1e-9))
+        rows = [(volts, [current if volts < 3.3 else -current]) for volts, (current,) in supply_sweep(0.5)]
+        with self.assertRaises(MeasureError):
+            measure.supply_sensitivity(rows)
+
+    def test_report_reads_its_files(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder)
+            with self.assertRaises(OSError):
+                measure.report_bias(path)
+            (path / "output.txt").write_text("3.0 -2e-05\n3.3 garbled\n")
+            with self.assertRaises(MeasureError):
+                measure.report_bias(path)
+
+
 def two_pole(frequency, gain=1000.0, first=10e3, second=100e6):
     s = 2j * math.pi * frequency
     return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))

@@ -131,16 +131,29 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 
 | Block | Ports | Contents |
 |---|---|---|
-| bias | vdda vssa vbp | constant-gm core MB1/MB2 (1:4) with an rppd of about 6.9 kohm, cascoded MB2, PMOS mirror MB3/MB4, start-up that injects into vbn only while the core is off; 20 uA per branch at tt |
-| ota | vdda vssa inp inn out vbp x cz vbp6 | PMOS pair M1/M2 (48/0.8 um) in an n-well on their common source, 160 uA tail M5; NMOS mirror M3/M4 (80/2 um) with wide-swing cascodes M3c/M4c; NMOS common source M7 (120/0.6 um); cascoded PMOS load M6/M6c (300 uA, 0.5 um long) biased from a local 30 uA stack (vbp6, vbpc), M6c's well on its own source; Cc 0.32 pF cap_cmim from out to cz |
-| nuller | vdda vssa vbp vbp6 x cz out | triode M16 (10/0.6 um) from x to cz; replica finger M13 at M7's current density with its drain held at the output level by the cascode M15 and the follower M18; diode M12 stacked on M13 with its gate on M16's gate; 30 uA source M14 from vbp; start-up devices M17c and M19 |
+| bias | vdda vssa ibias n1 | constant-gm core MB1/MB2 (1:4) with an rppd of about 6.9 kohm, cascoded MB2, PMOS mirror MB3/MB4, start-up that injects into vbn only while the core is off; 20 uA per branch at tt; the output is a cascoded copy of MB1 (MBO, MBOC) that sinks 20 uA from the column, one such pair for each column of an array; n1 is the well of the start-up device MS5 |
+| ota | vdda vssa inp inn out vbp x cz vbp6 tail drain6 | PMOS pair M1/M2 (48/0.8 um) in an n-well on their common source, 160 uA tail M5; NMOS mirror M3/M4 (80/2 um) with wide-swing cascodes M3c/M4c; NMOS common source M7 (120/0.6 um); cascoded PMOS load M6/M6c (300 uA, 0.5 um long) biased from a local 30 uA stack (vbp6, vbpc), M6c's well on its own source; Cc 0.32 pF cap_cmim from out to cz |
+| nuller | vdda vssa vbp vbp6 x cz out n17 shift | triode M16 (10/0.6 um) from x to cz; replica finger M13 at M7's current density with its drain held at the output level by the cascode M15 and the follower M18; diode M12 stacked on M13 with its gate on M16's gate; 30 uA source M14 from vbp; start-up devices M17c and M19 |
+| colbias | vdda vddd vssa ibias vbp | the column's local bias: PMOS diode xmpd (as MB3) that makes vbp from the column's vdda, NMOS cascode xmnc whose source takes the ibias wire, its gate vcg held against vssa by two NMOS diodes and 0.2 pF, 0.27 pF from vbp to vdda, start-up diode xmsu from vbp to vcg |
 | feedback | vdda vssa sum out bl rst rstb hold holdb nw nwh | Cf 100 fF cap_cmim, reset TG (4 um NMOS) and hold TG with dummy switches at sum, switch wells on the shifter rails |
 | levelshift | vdda vddd vssa in out outb vhi | latch shifter and drivers on a rail vhi about 0.85 V below vdda, so no device sees more than 3.3 V at vdda = 3.6 V; its rail is a port for the switch wells |
 | colamp | vdda vddd vssa vref bl out rst_ph hold_ph | the five blocks above with two level shifters and estimated wire loads (cparasitic) for the undrawn wiring |
 | sequencer (rtl/sequencer.sv) | clk rst_n start int_cycles[3:0] rst_ph int_ph hold_ph adc_track | reset 5, two gap cycles, integrate int_cycles (at least 4), gap 1, hold 3, idle 1 cycles; waits in reset while start is low; registered outputs |
 
 The nuller's ports carry the output and vbp6 because its replica sits at the output level and its
-follower hangs on the output stage's local line. The ADC switch (adc_track) is open through idle and the
+follower hangs on the output stage's local line. The ports tail, drain6, n17, shift and n1 exist only so that the
+level above can attach the junction of each n-well that sits on no supply (the kit's ddnwpsub with the
+drawn well's area and perimeter, measured by layout/wells.py), because the extraction gives none. cells/column.spice
+and cells/colamp.spice carry them, and so does every bench that instantiates these blocks directly.
+
+| Well | Net | Area, um² | Perimeter, um | At the running bias, tt, fF |
+|---|---|---|---|---|
+| input pair M1/M2 | tail | 223.2 | 59.76 | 33 |
+| M6c | drain6 | 91.41 | 38.36 | 18 |
+| M11c | vbp6 | 29.10 | 22.52 | 11 |
+| M17c | n17 | 7.84 | 11.32 | 8 |
+| M18 | shift | 9.05 | 12.32 | 8.5 |
+| MS5 (bias) | n1 | 10.08 | 13.48 | 8 | The ADC switch (adc_track) is open through idle and the
 whole reset, and closes one whole cycle after rst_ph falls, so a nominal conversion takes 19 cycles.
 
 ## Layout
@@ -153,7 +166,7 @@ and never committed.
 |---|---|---|
 | ota | 56.1 x 48.1 | input pair as a two-row common centroid (A B B A over B A A B) with dummies, M3/M4 and M3c/M4c interdigitated with dummies, M7 in one row of 12 um fingers along the east edge |
 | nuller | 14.7 x 15.1 | M13 on the west edge in M7's orientation, so it sits beside M7 when the nuller abuts the OTA; M12 beside M16; M15 next to M13 |
-| bias | 30.2 x 39.3 | MB1/MB2 in one row D B B A B B D on a common centroid, MB3/MB4 side by side |
+| bias | 33.6 x 39.3 | MB1, its output copy MBO and MB2 in one row D B B A O B B D, A and O mirrored about the centre of the B units, MBOC drawn as MB2c beside it; MB3/MB4 side by side |
 
 Each drawn block has a configuration of kind analog (signoff/bias.toml, ota.toml, nuller.toml) with the
 kit's KLayout DRC, LVS against its schematic, capacitance extraction and one row on the block alone. The
@@ -187,7 +200,7 @@ supplies in 50 ns, so the bias, the shifter latches and the sequencer start as o
 | startup | bias with the OTA and nuller as loads, 10 ns and 10 us supply ramps | startup_us, final_ua |
 | shifter | kit buffers, two level shifters and the feedback cell | reset_open_ns, reset_close_ns |
 | noise | the loop's circuit, .noise in integrate at 0.3, 0.6 and 0.9 V and in reset | noise_uv with its reset and integrate parts |
-| bias, ota, nuller | each drawn block alone, for its own configuration | startup_us, dc_gain_db, r16_kohm |
+| bias, ota, nuller | each drawn block alone, for its own configuration; the bias drives one column's colbias through 0.9 pF, with the column's vdda swept from 3.0 to 3.6 V | output_pct_per_v, startup_us, dc_gain_db, r16_kohm |
 
 Figures that need more than one ngspice measure are computed by benches/measure.py, run as each bench's
 post step; the device-voltage measurement reads the convert bench's rawfile and walks every device of the
