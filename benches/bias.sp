@@ -10,22 +10,20 @@ bias block: output current against the column's vdda, and start-up from supply r
 * cascode of colbias, through the farthest column's wire. Only the column's vdda is swept.
 vbias vdd_bias 0 {vdd}
 vcolumn vdd_column 0 {vdd}
-vlogic vddd_column 0 {vddd}
 xbias vdd_bias 0 ibias n1 bias
 xj_n1 n1 0 ddnwpsub ab=10.08e-12 pb=13.48e-6
 vout ibias ibias_wire 0
 xwire ibias_wire 0 cparasitic c=0.9p
-xcolbias vdd_column vddd_column 0 ibias_wire vbp colbias
+xcolbias vdd_column 0 ibias_wire vbp colbias
 xtail tail vbp vdd_column vdd_column sg13_hv_pmos w=64u l=1u ng=8
 rtail tail 0 10k
 
 * FAST RAMP
 vfast vdd_fast 0 pwl(0 0 10n {vdd})
-vfastd vddd_fast 0 pwl(0 0 10n {vddd})
 xbias_fast vdd_fast 0 ibias_fast n1_fast bias
 xj_n1_fast n1_fast 0 ddnwpsub ab=10.08e-12 pb=13.48e-6
 xwire_fast ibias_fast 0 cparasitic c=0.9p
-xcolbias_fast vdd_fast vddd_fast 0 ibias_fast vbp_fast colbias
+xcolbias_fast vdd_fast 0 ibias_fast vbp_fast colbias
 xtail_fast tail_fast vbp_fast vdd_fast vdd_fast sg13_hv_pmos w=64u l=1u ng=8
 vtail_fast tail_fast tail_load_fast 0
 rtail_fast tail_load_fast 0 10k                                    $ puts the tail drain near 1.6 V at 160 uA
@@ -36,11 +34,10 @@ rreplica_fast replica_fast 0 62k
 
 * SLOW RAMP
 vslow vdd_slow 0 pwl(0 0 10u {vdd})
-vslowd vddd_slow 0 pwl(0 0 10u {vddd})
 xbias_slow vdd_slow 0 ibias_slow n1_slow bias
 xj_n1_slow n1_slow 0 ddnwpsub ab=10.08e-12 pb=13.48e-6
 xwire_slow ibias_slow 0 cparasitic c=0.9p
-xcolbias_slow vdd_slow vddd_slow 0 ibias_slow vbp_slow colbias
+xcolbias_slow vdd_slow 0 ibias_slow vbp_slow colbias
 xtail_slow tail_slow vbp_slow vdd_slow vdd_slow sg13_hv_pmos w=64u l=1u ng=8
 vtail_slow tail_slow tail_load_slow 0
 rtail_slow tail_load_slow 0 10k

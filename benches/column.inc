@@ -85,7 +85,7 @@ cadc adc 0 1p
 * A second feedback instance with both switches open, its output ramped over the signal range.
 xmeter vdda_meter 0 meter_sum meter_out meter_bl meter_rst meter_rstb meter_hold meter_holdb meter_vsw feedback
 xmeter_bias vdda_meter 0 meter_ibias meter_n1 bias
-xmeter_colbias vdda_meter vddd 0 meter_ibias meter_vbp colbias
+xmeter_colbias vdda_meter 0 meter_ibias meter_vbp colbias
 xmeter_rail vdda_meter vddd 0 meter_vbp meter_vsw rail
 xmeter_rst vddd 0 0 meter_rst meter_rstb meter_vsw levelshift
 xmeter_hold vddd 0 vddd meter_hold meter_holdb meter_vsw levelshift

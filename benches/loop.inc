@@ -9,7 +9,7 @@ rvref vref_src vref 1k
 * COLUMN
 * The blocks of colamp with the loop opened at the OTA output by the probe below.
 xbias vdda 0 ibias n1 bias
-xcolbias vdda vddd 0 ibias vbp colbias
+xcolbias vdda 0 ibias vbp colbias
 xrail vdda vddd 0 vbp vsw rail
 xota vdda 0 vref sum out_ota vbp x cz vbp6 tail drain6 ota
 xnuller vdda 0 vbp vbp6 x cz out n17 shift nuller
@@ -66,3 +66,8 @@ iinj 0 out_ota dc 0 ac {iinj_ac}
 .nodeset v(xshift_hold.q)=0 v(xshift_hold.qb)={vdd-0.8}
 .nodeset v(xshift_hold.qi)={vdd-0.8} v(xshift_hold.qbi)=0
 
+* OPERATING POINT
+* With the well junctions and the column's bias the operating point at slow ran out of the default 100
+* Newton iterations, failed its gmin and source stepping and fell back to a state with the output
+* latched low. With more iterations it reaches the working point directly.
+.options itl1=1000

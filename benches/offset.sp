@@ -2,13 +2,12 @@ prasettle offset: input offset of the OTA in unity gain at 0.3 V after a supply 
 
 * SUPPLY AND REFERENCE
 vvdda vdda 0 pwl(0 0 2u {vdd})
-vvddd vddd 0 pwl(0 0 2u {vddd})
 vvref vref_src 0 0.3
 rvref vref_src vref 1k
 
 * AMPLIFIER
 xbias vdda 0 ibias n1 bias
-xcolbias vdda vddd 0 ibias vbp colbias
+xcolbias vdda 0 ibias vbp colbias
 xw_ibias ibias 0 cparasitic c=0.9p
 xota vdda 0 vref out out vbp x cz vbp6 tail drain6 ota
 xnuller vdda 0 vbp vbp6 x cz out n17 shift nuller

@@ -20,7 +20,7 @@ chold_ph hold_ph 0 10f
 
 * SHIFTERS AND SWITCHES
 xbias vdda 0 ibias n1 bias
-xcolbias vdda vddd 0 ibias vbp colbias
+xcolbias vdda 0 ibias vbp colbias
 xrail vdda vddd 0 vbp vsw rail
 xlsr vddd 0 rst_ph rst rstb vsw levelshift
 xlsh vddd 0 hold_ph hold holdb vsw levelshift

@@ -4,8 +4,6 @@ bias start-up with the OTA and nuller as its loads, from supply ramps of 10 ns a
 * SUPPLIES AND REFERENCE
 vfast vdd_fast 0 pwl(0 0 10n {vdd})
 vslow vdd_slow 0 pwl(0 0 10u {vdd})
-vfastd vddd_fast 0 pwl(0 0 10n {vddd})
-vslowd vddd_slow 0 pwl(0 0 10u {vddd})
 vvref vref_src 0 0.3
 rvref vref_src vref 1k
 
@@ -13,7 +11,7 @@ rvref vref_src vref 1k
 * The amplifier runs in unity gain at vref into the ADC load, so the supply current settles only once
 * the bias, the local output-stage stack, the replica and the loop have all started.
 xbias_fast vdd_fast 0 ibias_fast n1_fast bias
-xcolbias_fast vdd_fast vddd_fast 0 ibias_fast vbp_fast colbias
+xcolbias_fast vdd_fast 0 ibias_fast vbp_fast colbias
 xibias_fast ibias_fast 0 cparasitic c=0.9p
 xota_fast vdd_fast 0 vref out_fast out_fast vbp_fast x_fast cz_fast vbp6_fast tail_fast drain6_fast ota
 xnuller_fast vdd_fast 0 vbp_fast vbp6_fast x_fast cz_fast out_fast n17_fast shift_fast nuller
@@ -29,7 +27,7 @@ xj_n1_fast n1_fast 0 ddnwpsub ab=10.08e-12 pb=13.48e-6
 
 * SLOW RAMP
 xbias_slow vdd_slow 0 ibias_slow n1_slow bias
-xcolbias_slow vdd_slow vddd_slow 0 ibias_slow vbp_slow colbias
+xcolbias_slow vdd_slow 0 ibias_slow vbp_slow colbias
 xibias_slow ibias_slow 0 cparasitic c=0.9p
 xota_slow vdd_slow 0 vref out_slow out_slow vbp_slow x_slow cz_slow vbp6_slow tail_slow drain6_slow ota
 xnuller_slow vdd_slow 0 vbp_slow vbp6_slow x_slow cz_slow out_slow n17_slow shift_slow nuller

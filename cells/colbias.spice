@@ -1,4 +1,4 @@
-.subckt colbias vdda vddd vssa ibias vbp
+.subckt colbias vdda vssa ibias vbp
 
 * LOCAL DIODE
 * The ibias wire ends on the source of xmnc, which vcg holds against vssa, so the wire's capacitance to

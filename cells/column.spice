@@ -1,5 +1,5 @@
 .subckt column vdda vddd vssa vref bl out rst_ph hold_ph ibias
-xcolbias vdda vddd vssa ibias vbp colbias
+xcolbias vdda vssa ibias vbp colbias
 xrail vdda vddd vssa vbp vsw rail
 xota vdda vssa vref sum out vbp x cz vbp6 tail drain6 ota
 xnuller vdda vssa vbp vbp6 x cz out n17 shift nuller

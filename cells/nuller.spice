@@ -22,9 +22,10 @@ xm18 vssa out shift shift sg13_hv_pmos w=1u l=0.5u ng=1    ; follower, VSG18 clo
 * vbp6 starts after vbp, so M14 drives gate before shift is up and M15 can pass the replica current.
 * M19 then lifts n17 from gate, and M17c passes it on to shift. Without M19 gate rose to vdda during the
 * supply ramp and M16 saw the whole supply from gate to bulk. M19 once lifted shift directly, which put
-* shift 0.4 V above the n17 well of M17c when the bias started within the ramp. Running, gate sits at
-* most 0.5 V above n17 and M19 is off.
-xm19 n17 n17 gate vdda sg13_hv_pmos w=0.5u l=1u ng=1       ; well at vdda for a high threshold
+* shift 0.4 V above the n17 well of M17c when the bias started within the ramp. M19 also clamps gate
+* while the replica is still off, which a 0.5 um M19 left at 3.45 V at ss, 0 C, 3.6 V. Running, gate
+* sits at most 0.55 V above n17 and M19 is off.
+xm19 n17 n17 gate vdda sg13_hv_pmos w=2u l=1u ng=1         ; well at vdda for a high threshold; gate below 3.15 V at start-up
 
 * NULLING RESISTOR
 xm16 cz gate x vssa sg13_hv_nmos w=10u l=0.6u ng=2         ; triode, about 3 kohm, zero near 0.6 of p2

@@ -134,7 +134,7 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 | bias | vdda vssa ibias n1 | constant-gm core MB1/MB2 (1:4) with an rppd of about 6.9 kohm, cascoded MB2, PMOS mirror MB3/MB4, start-up that injects into vbn only while the core is off; 20 uA per branch at tt; the output is a cascoded copy of MB1 (MBO, MBOC) that sinks 20 uA from the column, one such pair for each column of an array; n1 is the well of the start-up device MS5 |
 | ota | vdda vssa inp inn out vbp x cz vbp6 tail drain6 | PMOS pair M1/M2 (48/0.8 um) in an n-well on their common source, 160 uA tail M5; NMOS mirror M3/M4 (80/2 um) with wide-swing cascodes M3c/M4c; NMOS common source M7 (120/0.6 um); cascoded PMOS load M6/M6c (300 uA, 0.5 um long) biased from a local 30 uA stack (vbp6, vbpc), M6c's well on its own source; Cc 0.32 pF cap_cmim from out to cz |
 | nuller | vdda vssa vbp vbp6 x cz out n17 shift | triode M16 (10/0.6 um) from x to cz; replica finger M13 at M7's current density with its drain held at the output level by the cascode M15 and the follower M18; diode M12 stacked on M13 with its gate on M16's gate; 30 uA source M14 from vbp; start-up devices M17c and M19 |
-| colbias | vdda vddd vssa ibias vbp | the column's local bias: PMOS diode xmpd (as MB3) that makes vbp from the column's vdda, NMOS cascode xmnc whose source takes the ibias wire, its gate vcg held against vssa by two NMOS diodes and 0.2 pF, 0.27 pF from vbp to vdda, start-up diode xmsu from vbp to vcg |
+| colbias | vdda vssa ibias vbp | the column's local bias: PMOS diode xmpd (as MB3) that makes vbp from the column's vdda, NMOS cascode xmnc whose source takes the ibias wire, its gate vcg held against vssa by two NMOS diodes and 0.2 pF, 0.27 pF from vbp to vdda, start-up diode xmsu from vbp to vcg |
 | feedback | vdda vssa sum out bl rst rstb hold holdb nw nwh | Cf 100 fF cap_cmim, reset TG (4 um NMOS) and hold TG with dummy switches at sum, switch wells on the shifter rails |
 | levelshift | vdda vddd vssa in out outb vhi | latch shifter and drivers on a rail vhi about 0.85 V below vdda, so no device sees more than 3.3 V at vdda = 3.6 V; its rail is a port for the switch wells |
 | colamp | vdda vddd vssa vref bl out rst_ph hold_ph | the five blocks above with two level shifters and estimated wire loads (cparasitic) for the undrawn wiring |
