@@ -137,7 +137,7 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 | colbias | vdda vssa ibias vbp | the column's local bias: PMOS diode xmpd (as MB3) that makes vbp from the column's vdda, NMOS cascode xmnc whose source takes the ibias wire, its gate vcg held against vssa by two NMOS diodes and 0.2 pF, 0.27 pF from vbp to vdda, start-up diode xmsu from vbp to vcg |
 | feedback | vdda vssa sum out bl rst rstb hold holdb nw nwh | Cf 100 fF cap_cmim, reset TG (4 um NMOS) and hold TG with dummy switches at sum, switch wells on the shifter rails |
 | levelshift | vdda vddd vssa in out outb vhi | latch shifter and drivers on a rail vhi about 0.85 V below vdda, so no device sees more than 3.3 V at vdda = 3.6 V; its rail is a port for the switch wells |
-| colamp | vdda vddd vssa vref bl out rst_ph hold_ph | the five blocks above with two level shifters and estimated wire loads (cparasitic) for the undrawn wiring |
+| colamp | vdda vddd vssa vref bl out rst_ph hold_ph | the bias cell and one column (cells/column.spice: colbias, rail, ota, nuller, feedback, two level shifters, the well junctions and estimated wire loads), joined by the farthest of 64 columns' ibias wire: 5 mm of Metal2 as four pi segments, 0.9 pF of cparasitic and 440 ohm of the kit's Rparasitic from its 88 mohm/sq |
 | sequencer (rtl/sequencer.sv) | clk rst_n start int_cycles[3:0] rst_ph int_ph hold_ph adc_track | reset 5, two gap cycles, integrate int_cycles (at least 4), gap 1, hold 3, idle 1 cycles; waits in reset while start is low; registered outputs |
 
 The nuller's ports carry the output and vbp6 because its replica sits at the output level and its
