@@ -173,7 +173,9 @@ kit's KLayout DRC, LVS against its schematic, capacitance extraction and one row
 main configuration names their layouts too, so every bench there simulates the three extracted netlists
 together. layout/kitrules.py is the project's own measurement of two kit rules on the drawn GDS: every
 part of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside wide
-Metal1 to Metal5 and TopMetal2 lines; `make kitrules` runs it on every block and fails on any violation.
+Metal1 to Metal5 and TopMetal2 lines; `make kitrules` runs it on every block and fails on any violation. `make wells` prints the
+area and perimeter of every n-well of the drawn blocks (layout/wells.py), from which the well junctions
+in cells/column.spice and cells/colamp.spice are written.
 
 ## Testbenches
 
