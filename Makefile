@@ -108,7 +108,7 @@ crossings: rtl stress
 	python3 benches/tabulate.py corners nulling_tracking_everywhere input_headroom_everywhere \
 	  -- $(call columns,operating,build/crossings)
 	python3 benches/tabulate.py corners startup -- $(call columns,startup,build/crossings)
-	python3 benches/tabulate.py corners reset_open -- $(call columns,shifter,build/crossings)
+	python3 benches/tabulate.py corners reset_open rail_level rail_headroom switch_drive rail_dip rail_residue -- $(call columns,shifter,build/crossings)
 	python3 benches/tabulate.py corners settling settle_step settling_tail -- $(call columns,settle,build/crossings)
 
 # The replica-biased M16 against a fixed rppd at its typical value, in a patched copy of the project

@@ -50,9 +50,10 @@ iinj 0 out_ota dc 0 ac {iinj_ac}
 .nodeset v(xota.tail)=1.2 v(xota.mir)=0.8 v(xota.vcas)=1.25 v(xota.local)=0.8 v(xota.vbpc)={vdd-2.1}
 .nodeset v(vbp6)={vdd-1.05} v(xota.drain6)={vdd-1.05} v(xnuller.gate)=1.75 v(xnuller.top)=0.8
 .nodeset v(xnuller.d13)={min(level,0.65)} v(xnuller.shift)={level+0.9} v(xnuller.n17)={level+0.95} v(xota.s3)=0.25 v(xota.s4)=0.25
-.nodeset v(rst)={closed*(vdd-0.8)} v(rstb)={(1-closed)*(vdd-0.8)} v(hold)=0 v(holdb)={vdd-0.8}
-.nodeset v(vsw)={vdd-0.8} v(xshift_rst.q)={closed*(vdd-0.8)} v(xshift_rst.qb)={(1-closed)*(vdd-0.8)}
-.nodeset v(xshift_rst.qi)={(1-closed)*(vdd-0.8)} v(xshift_rst.qbi)={closed*(vdd-0.8)}
-.nodeset v(xshift_hold.q)=0 v(xshift_hold.qb)={vdd-0.8}
-.nodeset v(xshift_hold.qi)={vdd-0.8} v(xshift_hold.qbi)=0
+.nodeset v(rst)={closed*2.42} v(rstb)={(1-closed)*2.42} v(hold)=0 v(holdb)=2.42
+.nodeset v(vsw)=2.42 v(xshift_rst.q)={closed*2.42} v(xshift_rst.qb)={(1-closed)*2.42}
+.nodeset v(xshift_rst.qi)={(1-closed)*2.42} v(xshift_rst.qbi)={closed*2.42}
+.nodeset v(xshift_hold.q)=0 v(xshift_hold.qb)=2.42
+.nodeset v(xshift_hold.qi)=2.42 v(xshift_hold.qbi)=0
+.nodeset v(xrail.ref)=1.66 v(xrail.mid)=0.74 v(xrail.gx)={vdd-0.95} v(xrail.fold)=0.75 v(xrail.stop)=0 v(xrail.kick)=0
 

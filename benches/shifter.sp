@@ -40,7 +40,7 @@ cout out 0 1p
 rbl bl vref 1meg
 cbl bl 0 100f
 
-.save v(rst_ph) v(hold_ph) v(sum) v(out) v(bl) v(rst) v(rstb) v(hold) v(holdb) v(vdda) v(vddd)
+.save v(rst_ph) v(hold_ph) v(sum) v(out) v(bl) v(rst) v(rstb) v(hold) v(holdb) v(vdda) v(vddd) v(vsw)
 
 .control
 tran 10p 140n
@@ -60,6 +60,19 @@ let reset_open_ns = (t_open - t_fall)/1n
 let reset_close_ns = (t_closed - t_rise)/1n
 
 print reset_open_ns reset_close_ns
+
+* SWITCH RAIL
+* Level 35 ns after the reset edge, headroom to vdda, gate drive of an NMOS switch above a 0.3 V summing
+* node, the dip after the hold edge at 70.2 ns and what is left of it 15 ns later, when the ADC samples.
+meas tran rail_level_v find v(vsw) at=60n
+meas tran supply_level find v(vdda) at=60n
+meas tran rail_low min v(vsw) from=70n to=90n
+meas tran rail_sample find v(vsw) at=85.2n
+let rail_headroom_v = supply_level - rail_level_v
+let switch_drive_v = rail_level_v - 0.3
+let rail_dip_mv = (rail_level_v - rail_low) * 1e3
+let rail_residue_mv = (rail_sample - rail_level_v) * 1e3
+print rail_headroom_v switch_drive_v rail_dip_mv rail_residue_mv
 quit
 .endc
 

@@ -20,4 +20,9 @@ xmqb2 qbi qb vsw vsw sg13_hv_pmos w=1u l=0.5u ng=1          ; same as xmq2
 xmoutb1 outb qbi vssa vssa sg13_hv_nmos w=2u l=0.6u ng=1    ; sub-ns fall into the dummy and PMOS gates
 xmoutb2 outb qbi vsw vsw sg13_hv_pmos w=4u l=0.5u ng=2      ; same as xmout2
 
+* WELL
+* The PMOS well is on vsw, not on a supply. Its junction to the substrate is the kit's ddnwpsub at
+* 2.2 V reverse bias, entered as a fixed capacitance because signoff refuses ddnwpsub in a schematic.
+xw_well vsw vssa cparasitic c=16f                          ; 4 x 14 um, 56 um2 and 36 um of edge
+
 .ends levelshift

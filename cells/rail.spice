@@ -1,7 +1,38 @@
 .subckt rail vdda vddd vssa vbp vsw
 
-* RAIL
-xmdio vsw vsw vdda vdda sg13_hv_pmos w=4u l=1u ng=4
-xmbleed vsw vddd vssa vssa sg13_hv_nmos w=1u l=3u ng=1
+* REFERENCE
+* Two NMOS diodes and the follower's VSG set the level, so it tracks the thresholds and not the supplies.
+* The diodes take their current from vsw through xrref, about VSG(xm1) / 80 kohm, so neither vdda nor
+* vddd reaches it.
+xrref vsw ref vssa rppd w=0.5u l=150u b=0                  ; 80 kohm, 10 uA, ref follows vsw within 15 ns at start-up
+xmr1 ref ref mid vssa sg13_hv_nmos w=8u l=1u ng=1          ; wide, near threshold, little of Veff's spread
+xmr2 mid mid vssa vssa sg13_hv_nmos w=8u l=1u ng=1         ; as xmr1
+xmcr vssa ref vssa vssa sg13_hv_nmos w=5u l=5u ng=1        ; 0.1 pF, holds ref while vsw kicks the follower gate
+
+* START-UP
+* vsw = ref with no current through the diodes is a second solution. While the diodes carry no current,
+* stop stays at vddd and xmst1 and xmst2 pull the pass gate down. xmvd keeps vsw within one
+* threshold of vddd during the ramp, because the shifter latch nodes follow vddd from their inputs and
+* their wells are on vsw. It is off once the rail is up.
+xmst1 gx vddd kick vssa sg13_hv_nmos w=2u l=1u ng=1        ; drain at most vdda less one VSG, cascode for xmst2
+xmst2 kick stop vssa vssa sg13_hv_nmos w=2u l=1u ng=1      ; tens of uA into the pass gate
+xmk stop mid vssa vssa sg13_hv_nmos w=16u l=1u ng=2        ; twice xmr2, ends the kick as the diodes start to conduct
+xmpu stop vssa vddd vddd sg13_hv_pmos w=0.5u l=4u ng=1     ; weak pull-up from vddd, about 1 uA
+xmvd vddd vddd vsw vssa sg13_hv_nmos w=1u l=1u ng=1        ; vsw follows vddd up during the ramp
+
+* FOLDED FLIPPED FOLLOWER
+xm1 fold ref vsw vsw sg13_hv_pmos w=16u l=0.5u ng=2        ; follower, vsw one VSG above ref
+xmf fold mid vssa vssa sg13_hv_nmos w=12u l=1u ng=2        ; 1.5 x xmr2, 15 uA into the fold
+xmc gx ref fold vssa sg13_hv_nmos w=4u l=1u ng=1           ; folding cascode, frees the pass gate from vsw
+xmx gx gx vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1          ; diode, keeps gx low-impedance and tied to vdda
+xm2 vsw gx vdda vdda sg13_hv_pmos w=4u l=0.5u ng=4         ; pass, four fingers of xmx
+
+* DECOUPLING
+xmcap vssa vsw vssa vssa sg13_hv_nmos w=15u l=15u ng=1     ; 1 pF gate capacitor, 225 um2
+
+* WELL
+* The follower's n-well is on vsw, not on a supply. Its junction to the substrate is the kit's ddnwpsub
+* at 2.2 V reverse bias, entered as a fixed capacitance because signoff refuses ddnwpsub in a schematic.
+xw_well vsw vssa cparasitic c=11f                          ; 5 x 6 um, 30 um2 and 22 um of edge
 
 .ends rail
