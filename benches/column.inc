@@ -86,7 +86,7 @@ cadc adc 0 1p
 xmeter vdda_meter 0 meter_sum meter_out meter_bl meter_rst meter_rstb meter_hold meter_holdb meter_vsw feedback
 xmeter_bias vdda_meter 0 meter_ibias bias
 xmeter_colbias vdda_meter vddd 0 meter_ibias meter_vbp colbias
-xmeter_rail vdda_meter vddd 0 meter_vbp meter_vsw rail
+xmeter_rail vdda_meter vddd 0 meter_vsw rail
 xmeter_rst vddd 0 0 meter_rst meter_rstb meter_vsw levelshift
 xmeter_hold vddd 0 vddd meter_hold meter_holdb meter_vsw levelshift
 vmeter_sum meter_sum 0 0.3

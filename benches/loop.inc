@@ -10,7 +10,7 @@ rvref vref_src vref 1k
 * The blocks of colamp with the loop opened at the OTA output by the probe below.
 xbias vdda 0 ibias bias
 xcolbias vdda vddd 0 ibias vbp colbias
-xrail vdda vddd 0 vbp vsw rail
+xrail vdda vddd 0 vsw rail
 xota vdda 0 vref sum out_ota vbp x cz vbp6 ota
 xnuller vdda 0 vbp vbp6 x cz out nuller
 xfeedback vdda 0 sum out bl rst rstb hold holdb vsw feedback

@@ -21,7 +21,7 @@ chold_ph hold_ph 0 10f
 * SHIFTERS AND SWITCHES
 xbias vdda 0 ibias bias
 xcolbias vdda vddd 0 ibias vbp colbias
-xrail vdda vddd 0 vbp vsw rail
+xrail vdda vddd 0 vsw rail
 xlsr vddd 0 rst_ph rst rstb vsw levelshift
 xlsh vddd 0 hold_ph hold holdb vsw levelshift
 xfb vdda 0 sum out bl rst rstb hold holdb vsw feedback

@@ -1,6 +1,6 @@
 .subckt column vdda vddd vssa vref bl out rst_ph hold_ph ibias
 xcolbias vdda vddd vssa ibias vbp colbias
-xrail vdda vddd vssa vbp vsw rail
+xrail vdda vddd vssa vsw rail
 xota vdda vssa vref sum out vbp x cz vbp6 ota
 xnuller vdda vssa vbp vbp6 x cz out nuller
 xfeedback vdda vssa sum out bl rst rstb hold holdb vsw feedback

@@ -1,12 +1,12 @@
-.subckt rail vdda vddd vssa vbp vsw
+.subckt rail vdda vddd vssa vsw
 
 * REFERENCE
 * Two NMOS diodes and the follower's VSG set the level, so it tracks the thresholds and not the supplies.
 * The diodes take their current from vsw through xrref, about VSG(xm1) / 80 kohm, so neither vdda nor
 * vddd reaches it.
 xrref vsw ref vssa rppd w=0.5u l=150u b=0                  ; 80 kohm, 10 uA, ref follows vsw within 15 ns at start-up
-xmr1 ref ref mid vssa sg13_hv_nmos w=8u l=1u ng=1          ; wide, near threshold, little of Veff's spread
-xmr2 mid mid vssa vssa sg13_hv_nmos w=8u l=1u ng=1         ; as xmr1
+xmr1 ref ref mid vssa sg13_hv_nmos w=16u l=1u ng=2         ; wide, near threshold, little of Veff's spread
+xmr2 mid mid vssa vssa sg13_hv_nmos w=16u l=1u ng=2        ; as xmr1
 xmcr vssa ref vssa vssa sg13_hv_nmos w=5u l=5u ng=1        ; 0.1 pF, holds ref while vsw kicks the follower gate
 
 * START-UP
@@ -16,13 +16,13 @@ xmcr vssa ref vssa vssa sg13_hv_nmos w=5u l=5u ng=1        ; 0.1 pF, holds ref w
 * their wells are on vsw. It is off once the rail is up.
 xmst1 gx vddd kick vssa sg13_hv_nmos w=2u l=1u ng=1        ; drain at most vdda less one VSG, cascode for xmst2
 xmst2 kick stop vssa vssa sg13_hv_nmos w=2u l=1u ng=1      ; tens of uA into the pass gate
-xmk stop mid vssa vssa sg13_hv_nmos w=16u l=1u ng=2        ; twice xmr2, ends the kick as the diodes start to conduct
-xmpu stop vssa vddd vddd sg13_hv_pmos w=0.5u l=4u ng=1     ; weak pull-up from vddd, about 1 uA
+xmk stop mid vssa vssa sg13_hv_nmos w=32u l=1u ng=4        ; twice xmr2, ends the kick as the diodes start to conduct
+xmpu stop vssa vddd vddd sg13_hv_pmos w=1u l=2u ng=1       ; pull-up from vddd, a few uA until xmk takes it
 xmvd vddd vddd vsw vssa sg13_hv_nmos w=1u l=1u ng=1        ; vsw follows vddd up during the ramp
 
 * FOLDED FLIPPED FOLLOWER
 xm1 fold ref vsw vsw sg13_hv_pmos w=16u l=0.5u ng=2        ; follower, vsw one VSG above ref
-xmf fold mid vssa vssa sg13_hv_nmos w=12u l=1u ng=2        ; 1.5 x xmr2, 15 uA into the fold
+xmf fold mid vssa vssa sg13_hv_nmos w=24u l=1u ng=3        ; 1.5 x xmr2, 15 uA into the fold
 xmc gx ref fold vssa sg13_hv_nmos w=4u l=1u ng=1           ; folding cascode, frees the pass gate from vsw
 xmx gx gx vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1          ; diode, keeps gx low-impedance and tied to vdda
 xm2 vsw gx vdda vdda sg13_hv_pmos w=4u l=0.5u ng=4         ; pass, four fingers of xmx

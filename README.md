@@ -134,8 +134,9 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 | bias | vdda vssa vbp | constant-gm core MB1/MB2 (1:4) with an rppd of about 6.9 kohm, cascoded MB2, PMOS mirror MB3/MB4, start-up that injects into vbn only while the core is off; 20 uA per branch at tt |
 | ota | vdda vssa inp inn out vbp x cz vbp6 | PMOS pair M1/M2 (48/0.8 um) in an n-well on their common source, 160 uA tail M5; NMOS mirror M3/M4 (80/2 um) with wide-swing cascodes M3c/M4c; NMOS common source M7 (120/0.6 um); cascoded PMOS load M6/M6c (300 uA, 0.5 um long) biased from a local 30 uA stack (vbp6, vbpc), M6c's well on its own source; Cc 0.32 pF cap_cmim from out to cz |
 | nuller | vdda vssa vbp vbp6 x cz out | triode M16 (10/0.6 um) from x to cz; replica finger M13 at M7's current density with its drain held at the output level by the cascode M15 and the follower M18; diode M12 stacked on M13 with its gate on M16's gate; 30 uA source M14 from vbp; start-up devices M17c and M19 |
-| feedback | vdda vssa sum out bl rst rstb hold holdb nw nwh | Cf 100 fF cap_cmim, reset TG (4 um NMOS) and hold TG with dummy switches at sum, switch wells on the shifter rails |
-| levelshift | vdda vddd vssa in out outb vhi | latch shifter and drivers on a rail vhi about 0.85 V below vdda, so no device sees more than 3.3 V at vdda = 3.6 V; its rail is a port for the switch wells |
+| feedback | vdda vssa sum out bl rst rstb hold holdb vsw | Cf 100 fF cap_cmim, reset TG (4 um NMOS, 0.3 um PMOS) and hold TG with NMOS dummy switches at sum, switch well on vsw |
+| levelshift | vddd vssa in out outb vsw | latch shifter and TG drivers on the switch rail vsw, so no device sees more than 3.3 V at vdda = 3.6 V |
+| rail | vdda vddd vssa vsw | switch rail: two NMOS diodes and a PMOS VSG set about 2.4 V at tt, buffered by a folded flipped follower with a four-finger pass device and 1 pF of gate decoupling; start-up branch; 25 uA at tt |
 | colamp | vdda vddd vssa vref bl out rst_ph hold_ph | the five blocks above with two level shifters and estimated wire loads (cparasitic) for the undrawn wiring |
 | sequencer (rtl/sequencer.sv) | clk rst_n start int_cycles[3:0] rst_ph int_ph hold_ph adc_track | reset 5, two gap cycles, integrate int_cycles (at least 4), gap 1, hold 3, idle 1 cycles; waits in reset while start is low; registered outputs |
 
