@@ -26,6 +26,9 @@ fast, and the two shifter crossings run vddd at 1.08 V with vdda at 3.6 V.
      - M1 margin, mV
      - Start-up, us
      - Reset open, ns
+     - Rail, V
+     - Rail headroom, V
+     - Switch drive, V
      - Settling, ns
      - Step, mV
      - Tail at 15 ns, %
@@ -36,6 +39,9 @@ fast, and the two shifter crossings run vddd at 1.08 V with vdda at 3.6 V.
      - 203
      - 0.063
      - 0.84
+     - 2.30
+     - 1.00
+     - 2.00
      - 13.86
      - 399.3
      - 0.030
@@ -46,6 +52,9 @@ fast, and the two shifter crossings run vddd at 1.08 V with vdda at 3.6 V.
      - 232
      - 0.078
      - 1.13
+     - 2.53
+     - 0.47
+     - 2.23
      - 10.82
      - 399.4
      - 0.014
@@ -56,6 +65,9 @@ fast, and the two shifter crossings run vddd at 1.08 V with vdda at 3.6 V.
      - 146
      - 0.058
      - 0.78
+     - 1.90
+     - 1.70
+     - 1.60
      - 14.10
      - 402.8
      - 0.031
@@ -66,6 +78,9 @@ fast, and the two shifter crossings run vddd at 1.08 V with vdda at 3.6 V.
      - 165
      - 0.069
      - 0.88
+     - 2.38
+     - 0.62
+     - 2.08
      - 13.72
      - 399.3
      - 0.018
@@ -76,6 +91,9 @@ fast, and the two shifter crossings run vddd at 1.08 V with vdda at 3.6 V.
      - 213
      - 0.076
      - 1.08
+     - 2.06
+     - 0.94
+     - 1.76
      - 15.01
      - 396.1
      - 0.100
@@ -86,6 +104,9 @@ fast, and the two shifter crossings run vddd at 1.08 V with vdda at 3.6 V.
      - 165
      - 0.079
      - 1.23
+     - 2.27
+     - 0.73
+     - 1.97
      - 14.15
      - 397.0
      - 0.058
@@ -96,6 +117,9 @@ fast, and the two shifter crossings run vddd at 1.08 V with vdda at 3.6 V.
      - 212
      - 0.045
      - 0.65
+     - 2.17
+     - 1.43
+     - 1.87
      - 13.84
      - 399.3
      - 0.022
@@ -106,6 +130,9 @@ fast, and the two shifter crossings run vddd at 1.08 V with vdda at 3.6 V.
      - 153
      - 0.073
      - 0.96
+     - 1.87
+     - 1.13
+     - 1.57
      - 15.15
      - 400.2
      - 0.111
@@ -116,6 +143,9 @@ fast, and the two shifter crossings run vddd at 1.08 V with vdda at 3.6 V.
      - 226
      - 0.058
      - 0.84
+     - 2.56
+     - 1.04
+     - 2.26
      - 13.27
      - 399.4
      - 0.015
@@ -126,6 +156,9 @@ fast, and the two shifter crossings run vddd at 1.08 V with vdda at 3.6 V.
      - 220
      - 0.071
      - 1.13
+     - 2.59
+     - 0.41
+     - 2.29
      - 12.71
      - 399.3
      - 0.056
@@ -136,6 +169,9 @@ fast, and the two shifter crossings run vddd at 1.08 V with vdda at 3.6 V.
      - 159
      - 0.051
      - 0.78
+     - 1.84
+     - 1.76
+     - 1.54
      - 13.50
      - 398.8
      - 0.021
@@ -146,6 +182,9 @@ fast, and the two shifter crossings run vddd at 1.08 V with vdda at 3.6 V.
      - 226
      - 0.058
      - 1.02
+     - 2.56
+     - 1.04
+     - 2.26
      - 13.19
      - 399.4
      - 0.016
@@ -156,9 +195,14 @@ fast, and the two shifter crossings run vddd at 1.08 V with vdda at 3.6 V.
      - 164
      - 0.050
      - 0.92
+     - 2.38
+     - 1.22
+     - 2.08
      - 13.32
      - 399.3
      - 0.016
+
+The rail columns come from a later run than the rest of the table: the shifter bench alone at every corner (``signoff sim signoff/crossings/crossings.toml shifter --schematic``) on the switch rail that tracks the NMOS threshold. The rail is read 35 ns after the reset edge, the headroom is vdda less the rail, and the switch drive is the rail less a 0.3 V summing node. Its reset-open times are 0.06 to 0.31 ns shorter than the column above, which predates the rail.
 
 Start-up is the worse of the 10 ns and 10 us ramps (the slow ramp settles before its end at every corner).
 
@@ -175,6 +219,10 @@ What the crossings show:
   reach about 1 ns later. The row stays held at tt, slow and fast, where the extracted blocks give 0.021 to
   0.025%, and the crossings that miss are listed in signoff/pending (crossing_settling_tail). On the
   schematic the fast corner itself reads 0.031%.
+- The switch rail stays between 1.84 V (ff with wcs passives) and 2.59 V (ss with bcs passives), below the
+  2.8 V that leaves a pass device's drop at vdda 3.0 V. The least headroom is 0.41 V, at ss with bcs passives.
+  A hold edge pulls the rail down by 52 to 85 mV, and 15 ns later it is within 0.3 mV of its level at the cold
+  corners but 1.5 to 2.7 mV below it at the hot ones.
 - The settle bench's step stays within 1% everywhere; fs at 3.0 V and 100 C is the nearest, at 396.1 mV.
 
 The convert bench was not run at the crossings; its crossing of the shifter's slowest case (ss, 0 C, vddd
