@@ -11,15 +11,18 @@ op
 let out_v = v(out)
 let rail_v = v(vsw)
 print out_v rail_v
+* A lost operating point becomes a transient one without an error, so a figure is printed only with
+* the output at its level.
+if abs(out_v - 0.6) lt 0.05
+  set level_ok
+end
 ac dec 20 100k 10meg
 meas ac out_db find vdb(out) at=1meg
 meas ac rail_db find vdb(vsw) at=1meg
 let rejection_db = -out_db
 let rail_rejection_db = -rail_db
 
-* A lost operating point becomes a transient one without an error, so a figure is printed only with
-* the output at its level.
-if abs(out_v - 0.6) lt 0.05
+if $?level_ok
   print rejection_db rail_rejection_db
 else
   echo "rejection: the operating point missed the 0.6 V output, no figure"
