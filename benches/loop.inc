@@ -10,7 +10,7 @@ rvref vref_src vref 1k
 * The blocks of colamp with the loop opened at the OTA output by the probe below.
 xbias vdda 0 ibias n1 bias
 xcolbias vdda 0 ibias vbp colbias
-xrail vdda vddd 0 vbp vsw rail
+xrail vdda vddd 0 vsw rail
 xota vdda 0 vref sum out_ota vbp x cz vbp6 tail drain6 ota
 xnuller vdda 0 vbp vbp6 x cz out n17 shift nuller
 xfeedback vdda 0 sum out bl rst rstb hold holdb vsw feedback
@@ -60,11 +60,12 @@ iinj 0 out_ota dc 0 ac {iinj_ac}
 .nodeset v(tail)=1.2 v(xota.mir)=0.8 v(xota.vcas)=1.25 v(xota.local)=0.8 v(xota.vbpc)={vdd-2.1}
 .nodeset v(vbp6)={vdd-1.05} v(drain6)={vdd-1.05} v(xnuller.gate)=1.75 v(xnuller.top)=0.8
 .nodeset v(xnuller.d13)={min(level,0.65)} v(shift)={level+0.9} v(n17)={level+0.95} v(xota.s3)=0.25 v(xota.s4)=0.25
-.nodeset v(rst)={closed*(vdd-0.8)} v(rstb)={(1-closed)*(vdd-0.8)} v(hold)=0 v(holdb)={vdd-0.8}
-.nodeset v(vsw)={vdd-0.8} v(xshift_rst.q)={closed*(vdd-0.8)} v(xshift_rst.qb)={(1-closed)*(vdd-0.8)}
-.nodeset v(xshift_rst.qi)={(1-closed)*(vdd-0.8)} v(xshift_rst.qbi)={closed*(vdd-0.8)}
-.nodeset v(xshift_hold.q)=0 v(xshift_hold.qb)={vdd-0.8}
-.nodeset v(xshift_hold.qi)={vdd-0.8} v(xshift_hold.qbi)=0
+.nodeset v(rst)={closed*2.42} v(rstb)={(1-closed)*2.42} v(hold)=0 v(holdb)=2.42
+.nodeset v(vsw)=2.42 v(xshift_rst.q)={closed*2.42} v(xshift_rst.qb)={(1-closed)*2.42}
+.nodeset v(xshift_rst.qi)={(1-closed)*2.42} v(xshift_rst.qbi)={closed*2.42}
+.nodeset v(xshift_hold.q)=0 v(xshift_hold.qb)=2.42
+.nodeset v(xshift_hold.qi)=2.42 v(xshift_hold.qbi)=0
+.nodeset v(xrail.ref)=1.66 v(xrail.mid)=0.74 v(xrail.gx)={vdd-0.95} v(xrail.fold)=0.75 v(xrail.stop)=0 v(xrail.kick)=0
 
 * OPERATING POINT
 * With the well junctions and the column's bias the operating point at slow ran out of the default 100
