@@ -7,17 +7,20 @@
 xrref vsw ref vssa rppd w=0.5u l=150u b=0                  ; 80 kohm, 10 uA, ref follows vsw within 15 ns at start-up
 xmr1 ref ref mid vssa sg13_hv_nmos w=16u l=1u ng=2         ; wide, near threshold, little of Veff's spread
 xmr2 mid mid vssa vssa sg13_hv_nmos w=16u l=1u ng=2        ; as xmr1
-xmcr vssa ref vssa vssa sg13_hv_nmos w=5u l=5u ng=1        ; 0.1 pF, holds ref while vsw kicks the follower gate
 
 * START-UP
 * vsw = ref with no current through the diodes is a second solution. While the diodes carry no current,
-* stop stays at vddd and xmst1 and xmst2 pull the pass gate down. xmvd keeps vsw within one
-* threshold of vddd during the ramp, because the shifter latch nodes follow vddd from their inputs and
-* their wells are on vsw. It is off once the rail is up.
-xmst1 gx vddd kick vssa sg13_hv_nmos w=2u l=1u ng=1        ; drain at most vdda less one VSG, cascode for xmst2
-xmst2 kick stop vssa vssa sg13_hv_nmos w=2u l=1u ng=1      ; tens of uA into the pass gate
+* stop follows vdda one PMOS diode down and xmst1 and xmst2 pull the pass gate down, so vsw rises with the
+* supply ramp and the pass device never holds the whole supply. xmk ends the kick as the diodes start to
+* conduct. The kick takes its gate drive from vdda, because one from vddd came too late at ss, 0 C and
+* left vsw low while vdda reached 3.6 V. xmvd keeps vsw within one threshold of vddd during the ramp,
+* because the shifter latch nodes follow vddd from their inputs and their wells are on vsw.
+xmpa na na vdda vdda sg13_hv_pmos w=1u l=2u ng=1           ; diode, keeps stop one VSG below vdda
+xmpu stop vssa na na sg13_hv_pmos w=1u l=1u ng=1           ; pull-up, a few uA until xmk takes it
 xmk stop mid vssa vssa sg13_hv_nmos w=32u l=1u ng=4        ; twice xmr2, ends the kick as the diodes start to conduct
-xmpu stop vssa vddd vddd sg13_hv_pmos w=1u l=2u ng=1       ; pull-up from vddd, a few uA until xmk takes it
+xmst1 gx stop kick vssa sg13_hv_nmos w=2u l=1u ng=1        ; cascode for xmst2, gx at most vdda less one VSG
+xmst2 kick stop vssa vssa sg13_hv_nmos w=2u l=1u ng=1      ; strong enough that vsw follows the ramp at ff, 100 C
+xmkb kick mid vssa vssa sg13_hv_nmos w=1u l=1u ng=1        ; holds kick at vssa once running
 xmvd vddd vddd vsw vssa sg13_hv_nmos w=1u l=1u ng=1        ; vsw follows vddd up during the ramp
 
 * FOLDED FLIPPED FOLLOWER

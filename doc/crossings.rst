@@ -202,7 +202,7 @@ fast, and the two shifter crossings run vddd at 1.08 V with vdda at 3.6 V.
      - 399.3
      - 0.016
 
-The rail columns come from a later run than the rest of the table: the shifter bench alone at every corner (``signoff sim signoff/crossings/crossings.toml shifter --schematic``) on the switch rail that tracks the NMOS threshold. The rail is read 35 ns after the reset edge, the headroom is vdda less the rail, and the switch drive is the rail less a 0.3 V summing node. Its reset-open times are 0.06 to 0.31 ns shorter than the column above, which predates the rail.
+The columns other than the rail's were made before the switch rail and the bias as currents, and were not rerun on this revision. The rail columns come from a later run than the rest of the table: the shifter bench alone at every corner (``signoff sim signoff/crossings/crossings.toml shifter --schematic``) on the switch rail that tracks the NMOS threshold. The rail is read 35 ns after the reset edge, the headroom is vdda less the rail, and the switch drive is the rail less a 0.3 V summing node. Its reset-open times are 0.06 to 0.31 ns shorter than the column above, which predates the rail.
 
 Start-up is the worse of the 10 ns and 10 us ramps (the slow ramp settles before its end at every corner).
 
@@ -221,8 +221,12 @@ What the crossings show:
   schematic the fast corner itself reads 0.031%.
 - The switch rail stays between 1.84 V (ff with wcs passives) and 2.59 V (ss with bcs passives), below the
   2.8 V that leaves a pass device's drop at vdda 3.0 V. The least headroom is 0.41 V, at ss with bcs passives.
-  A hold edge pulls the rail down by 52 to 85 mV, and 15 ns later it is within 0.3 mV of its level at the cold
-  corners but 1.5 to 2.7 mV below it at the hot ones.
+  A hold edge pulls the rail down by 55 to 87 mV. On the final rail, whose reference lost its 0.1 pF
+  capacitor to the start-up fix (doc/failures/rail-startup.md), a rerun of the shifter bench at every
+  corner of the table (``signoff sim signoff/crossings/crossings.toml shifter --schematic``, this revision)
+  finds the rail within 1.5 mV of its level 15 ns after the edge everywhere except ff with worst-case
+  passives, where it is still 5.6 mV off. The levels and the headroom in the table are unchanged by that
+  capacitor.
 - The settle bench's step stays within 1% everywhere; fs at 3.0 V and 100 C is the nearest, at 396.1 mV.
 
 The convert bench was not run at the crossings; its crossing of the shifter's slowest case (ss, 0 C, vddd

@@ -11,7 +11,10 @@ to 3.6 V supply (vdda), and the sequencer is synthesisable SystemVerilog on the 
 supply (vddd).
 
 The OTA, the nuller and the bias are drawn by layout/draw.py and simulated from their extracted layouts
-(capacitance). The feedback cell and the level shifters are schematics with estimated wire loads.
+(capacitance). The column's local bias, the switch rail, the feedback cell and the level shifters are
+schematics with estimated wire loads. The bias cell gives each column a current (ibias), from which the
+column makes its own PMOS bias line from its own vdda, and the switch gates and wells run from a rail that
+tracks the NMOS threshold and follows neither supply.
 
 Specification
 -------------
@@ -34,67 +37,67 @@ and bias are their extracted layouts in the whole column. The three corners are 
      - Run
    * - Conversion error, % of full scale, typical
      - ≤ 0.5
-     - 0.043
+     - 0.035
      - tt
      - extracted
      - convert
    * - Conversion error, % of full scale
      - ≤ 0.5
-     - 0.161
+     - 0.166
      - fast (worst)
      - extracted
      - convert
    * - Analog supply power, mW
      - ≤ 2.2
-     - 1.995
+     - 2.174
      - tt
      - extracted
      - convert
    * - 0.1% settling of a 400 mV step, ns
      - ≤ 30
-     - 13.78
+     - 13.92
      - fast (worst)
      - extracted
      - settle
    * - Same, stretch, ns
      - ≤ 20
-     - 13.78
+     - 13.92
      - fast (worst)
      - extracted
      - settle
    * - Phase margin in integrate, deg
      - ≥ 55
-     - 71.8
+     - 72.2
      - fast (worst)
      - extracted
      - loop
    * - Phase-margin spread over corners, deg
      - ≤ 12 (stretch 6)
-     - 4.5
+     - 3.6
      - tt, slow, fast
      - extracted
      - loop
    * - Gain error, outputs 0.3 to 0.9 V, %
      - ≤ 0.3
-     - 0.024
+     - 0.020
      - slow
      - extracted
      - gain
    * - Input offset, sigma of 30 samples, mV
      - ≤ 4
-     - 2.20
+     - 1.33
      - tt
      - extracted
      - offset
    * - Bias start-up after 10 ns and 10 us ramps, us
      - ≤ 2
-     - 0.066
+     - 0.213
      - slow (worst)
      - extracted
      - startup
    * - Model against transistors on settling time, %
      - ≤ 15
-     - 6.5
+     - 6.1
      - tt (worst)
      - model and extracted
      - model
@@ -130,10 +133,11 @@ and bias are their extracted layouts in the whole column. The three corners are 
      - flow
 
 The specification asks for the offset on schematic mismatch. The row runs on the extracted blocks, where
-every drawn finger draws its own mismatch. The same 30 samples give 2.20 mV on either view, and 300
-samples give 1.58 mV (doc/offset.rst).
+every drawn finger draws its own mismatch. The same 30 samples gave 2.20 mV on either view before the bias as currents, and 300
+samples gave 1.58 mV then (doc/offset.rst); with the column bias the 30 samples give 1.33 mV.
 
-The design's own rows, from the design review, all hold at tt, slow and fast in the same run:
+The design's own rows, from the design review, hold at tt, slow and fast in the same run, except the
+supply-step and rejection rows of the next section:
 
 .. list-table::
    :header-rows: 1
@@ -146,54 +150,98 @@ The design's own rows, from the design review, all hold at tt, slow and fast in 
      - fast
    * - Held zero-charge output less the output at reset, mV
      - ±1
-     - +0.83
-     - -0.83
-     - -0.52
+     - +0.34
+     - +0.70
+     - -0.88
    * - Systematic input offset, mV
      - ±0.5
      - 0.08
      - 0.10
-     - 0.18
+     - 0.17
    * - 0 fC after 100 fC, % of full scale
      - ≤ 0.1
-     - 0.0004
+     - 0.0046
      - 0.0034
-     - 0.0039
+     - 0.0068
    * - Largest voltage across any device, V
      - ≤ 3.3
-     - 2.87
-     - 2.83
-     - 2.96
+     - 2.91
+     - 2.91
+     - 3.24
    * - Largest junction forward bias, V
      - ≤ 0.3
+     - 0.20
+     - 0.19
      - 0.23
-     - 0.18
-     - 0.27
    * - Error from 15 ns on, % of the step
      - ≤ 0.03
-     - 0.021
-     - 0.025
-     - 0.022
+     - 0.020
+     - 0.008
+     - 0.020
    * - Phase margin in reset, deg
      - ≥ 55
-     - 69.6
-     - 72.7
-     - 65.0
+     - 67.6
+     - 71.9
+     - 61.3
    * - Reset switch open after rst_ph falls, ns
      - ≤ 3
-     - 0.84
-     - 1.12
-     - 0.78
+     - 0.68
+     - 0.87
+     - 0.80
    * - Feedback capacitor as the model takes it, fF
      - 88 to 112
      - 99.96
      - 109.8
      - 90.1
 
-At ss, 0 C with vdda at 3.6 V and vddd at 1.08 V the conversion error is 0.021%, the largest device
-voltage 3.15 V, the largest forward bias 0.20 V and the reset switch opens 1.02 ns after rst_ph falls.
+At ss, 0 C with vdda at 3.6 V and vddd at 1.08 V the conversion error is 0.018%, the largest device
+voltage 3.22 V, the largest forward bias 0.19 V and the reset switch opens 0.87 ns after rst_ph falls.
 The operating-point rows (signoff/operating.toml, schematics) hold RC·gm7 within ±1.1% over outputs of
 0.3 to 0.9 V at each corner, and M1 at least 146 mV from the edge of saturation.
+
+Supply steps
+------------
+
+A 50 mV step with a 1 ns edge on vdda or on vddd, applied in integrate or 3 ns into hold, moves the held
+output of a 30 fC conversion by the figures below (supply bench, extracted OTA, nuller and bias, against
+the conversion before it at the same supply). The design's own limit is 0.6 mV, and vdda in hold misses it
+at every corner. These rows are listed in signoff/pending after three attempts (doc/attempts).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt, mV
+     - slow, mV
+     - fast, mV
+     - ff, 100 C, 3.0 V, mV
+   * - vdda in integrate
+     - -0.63
+     - -0.83
+     - -0.62
+     - -0.76
+   * - vdda in hold
+     - -2.82
+     - -2.55
+     - -3.32
+     - -3.44
+   * - vddd in integrate
+     - +0.19
+     - -0.04
+     - +0.25
+     - +0.19
+   * - vddd in hold
+     - -0.01
+     - 0.00
+     - 0.00
+     - 0.00
+
+vdda reaches the output at 1 MHz, in integrate at 0.6 V, 38.5 dB down at tt, 38.9 dB at slow, 37.2 dB at
+fast and 36.5 dB at ff, 100 C, 3.0 V (rejection bench), against the design's 40 dB. The switch rail alone
+rejects vdda by 42 to 52 dB. What is left is the input pair's tail current, which follows vdda through
+M5's output conductance and through vbp's lag, and which M1's gate-source capacitance puts onto the
+summing island. A user should keep vdda steps during hold well below 50 mV, or treat about 0.06 mV per mV
+of vdda step in hold as an error of the held sample.
 
 Pins
 ----
@@ -225,6 +273,11 @@ Pins
    * - rst_ph, hold_ph
      - input
      - reset and hold phases from the sequencer, vddd levels
+
+The column cell (cells/column.spice) has the same pins and one more, ibias: 20 uA at tt drawn out of the
+column by the bias cell's cascoded output, ending on the source of the column's cascode, whose gate is held
+against vssa. colamp joins one bias cell to one column through the farthest column's wire (0.9 pF,
+440 ohm).
 
 The sequencer (rtl/sequencer.sv) has the inputs clk (200 MHz), rst_n (asynchronous, active low), start
 and int_cycles[3:0], and the registered outputs rst_ph, int_ph, hold_ph, adc_track and valid. rst_n is
@@ -359,23 +412,25 @@ amplifier is class A, so the draw hardly changes with the phase.
      - slow, mW
      - fast, mW
    * - reset
-     - 2.012
-     - 1.479
-     - 3.083
+     - 2.190
+     - 1.630
+     - 3.299
    * - integrate
-     - 1.979
-     - 1.454
-     - 3.038
+     - 2.159
+     - 1.601
+     - 3.269
    * - hold and idle
-     - 1.995
-     - 1.466
-     - 3.059
+     - 2.175
+     - 1.616
+     - 3.282
    * - whole conversion (row power)
-     - 1.995
-     - 1.466
-     - 3.060
+     - 2.174
+     - 1.615
+     - 3.283
 
-The specification's 2.2 mW holds at tt. The fast corner's 3.06 mW comes from its 3.6 V supply and the
+The specification's 2.2 mW holds at tt, with 26 uA of margin. The column bias (20 uA through the local
+diode) and the switch rail (about 25 uA) added 0.18 mW over the 1.995 mW of the previous revision. The
+fast corner's 3.3 mW comes from its 3.6 V supply and the
 constant-gm currents, which rise as the mobility falls at 100 C and the rppd falls at best-case
 passives.
 
@@ -402,17 +457,22 @@ Both are integrated from 1 kHz to 10 GHz.
      - slow
      - fast
    * - reset sample
-     - 755
-     - 653
-     - 914
+     - 752
+     - 
+     - 
    * - integrate loop
-     - 521
-     - 465
-     - 638
+     - 583
+     - 
+     - 
    * - held output
-     - 917
-     - 802
-     - 1115
+     - 951
+     - 
+     - 
+
+The tt column is from this revision's run. The noise row runs at tt alone, so slow and fast are not
+given; the previous revision gave 802 and 1115 uV there. At tt the estimate rose from 917 to 951 uV with
+the bias as currents and the switch rail, mostly in the integrate loop (521 to 583 uV); that part has
+not been traced to a device yet.
 
 The design's budget was 0.5 to 0.76 mV at tt and counted only kT/C for the reset part (about 0.35 mV).
 In reset the loop's crossover is near 190 MHz, and the OTA's own wideband noise is sampled onto the

@@ -192,3 +192,105 @@ second reading of the first plan. Each case below names the row or run of this d
      - low
      - Budget 2.0 mW at tt, with the 160 uA tail, the 30 uA local stack and the replica's follower.
      - row power
+
+Third round
+-----------
+
+The first rows were measured on the signed-off column (extracted OTA, nuller and bias, feedback and
+shifters on schematics) with benches outside CI. The rest came from one reading of the plan for the
+column and the array against the specification and the cells. Rows 28 and 29 need the array, which is
+not built yet, and stay open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - tt, integrate at 0.6 V: vdda reached out at -20 dB, and a 50 mV, 1 ns vdda step in hold moved the
+       held sample by -5.7 mV, because the shifters' rail followed vdda and about 11 fF of switch gates,
+       dummies and wells coupled it into sum. Each rising hold_ph also pulled that rail from 2.44 V to
+       1.72 V.
+     - high
+     - The switch rail is a cell of its own (rail): two NMOS diodes and a PMOS follower set its level, a
+       folded flipped follower with 1 pF of gate decoupling drives it, and it no longer follows vdda or
+       vddd. The TG PMOS halves are cut to 0.3 um and their dummies removed.
+     - rows supply_step and supply_step_hot_low (supply bench), vdda_rejection and
+       vdda_rejection_hot_low (rejection bench). Both are short of their limits, with three attempts
+       each in doc/attempts, and are listed in signoff/pending: the rest of the path is the amplifier's
+       tail and its bias line, not the rail.
+   * - 26
+     - A rail made as a bias current times a resistor spreads like Veff, clips to vdda at ff, 100 C and
+       follows vdda again. An uncascoded bias output moves about 3%/V.
+     - high
+     - The rail tracks VTN (1.84 to 2.59 V over the crossings). The bias cell's output is a cascoded copy
+       of MB1.
+     - shifter bench prints the rail's level and headroom at every crossing (doc/crossings.rst); row
+       bias_output_supply in signoff/bias.toml; device_stress rows
+   * - 27
+     - Tiled columns join side pins at every other seam, and the ibias wire's 0.06 to 0.9 pF on vbp would
+       hold the gates still while a 1 ns vdda step moves the sources.
+     - high
+     - The bias leaves its cell as a current. Each column makes vbp from its own vdda (colbias), and the
+       wire ends on the source of a cascode whose gate is held against vssa. colamp carries the farthest
+       column's wire (0.9 pF and 440 ohm). The pin plan waits for the drawn column.
+     - startup, power and every whole-column row run on colamp with that wire; the pin plan is open in
+       signoff/pending until the column is drawn
+   * - 28
+     - A column beside its mirror image: 0.1 fF from a neighbour's output to sum is 0.6 mV.
+     - high
+     - Waits for the drawn column and the array.
+     - open in signoff/pending
+   * - 29
+     - 64 columns kick vref through one 1 kohm source, 4 mV at a victim's output at 30 ns.
+     - medium
+     - Waits for the array's crosstalk bench.
+     - open in signoff/pending
+   * - 30
+     - rst_n released before the bias has started, or pd mid-conversion: every such conversion would be
+       marked valid.
+     - medium
+     - valid stays low until a wake count of 100 cycles (0.5 us at 200 MHz) after the synchronised
+       release; a conversion whose integrate began earlier is never marked. pd waits for the array.
+     - logic bench (release during the wake count); pd open in signoff/pending
+   * - 31
+     - An unknown int_cycles at the edge that ends reset: the counter went X and integrate never ended.
+     - medium
+     - Every value of int_cycles is decoded, so an unknown one takes the shortest integrate, and a
+       simulation check reports it.
+     - logic bench (X on one bit)
+   * - 32
+     - rst_n went straight to every flop: a 0.5 ns glitch gave a 20.6 ns reset, and a release near an
+       edge could leave the counter anywhere.
+     - medium
+     - Two-flop synchroniser, asserted at once and released on the clock.
+     - logic bench (release before and after an edge, 0.5 ns glitch); flow's recovery and removal timing
+   * - 33
+     - rst_n low for 3 cycles in a 60 fC integrate: the ADC kept a sample from the middle of integrate
+       with nothing to mark it.
+     - medium
+     - A one-cycle valid in the idle cycle that only a complete hold reaches.
+     - logic bench (abort in every phase, valid low); convert rows valid_missing and valid_extra. The
+       whole-column abort case is not built and is listed in signoff/pending.
+   * - 34
+     - A checkout under a path with a capital letter: ngspice lowercases d_cosim's path and the model
+       bench failed.
+     - high
+     - The model bench copies the sequencer into its run folder and names it relatively.
+     - .ci/run runs make convert and make test in a copy under a capitalised path
+   * - 35
+     - Held output noise 917 uV at tt, most of it from the reset sample.
+     - low
+     - No design change may raise it; a lower-noise mode is planned apart from the column work. The
+       estimate rose to 951 uV with the bias as currents and the switch rail, which breaks that rule; the
+       added part is not traced yet.
+     - noise bench (estimate), listed as noise_budget
+   * - 36
+     - make convert in a fresh clone stopped at once, because it did not build the layouts.
+     - high
+     - Every make target that simulates builds rtl, stress and layout.
+     - .ci/run runs make convert first in a fresh copy

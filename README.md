@@ -20,7 +20,8 @@ supply (vdda). The sequencer is synthesisable SystemVerilog on the 1.08 to 1.32 
  (100 fF)              └─► inn   OTA            out ─┘
             vref 0.3 V ──► inp    x ── M16 ── cz ── Cc ── out
                                         ▲ gate from M12 on the replica M13, whose drain follows out
-            bias (constant gm, rppd, start-up) ── vbp ──► OTA, nuller
+            bias (constant gm, rppd) ── ibias ──► colbias (local diode from the column's vdda) ── vbp ──► OTA, nuller
+            rail (tracks VTN, buffered to vssa) ── vsw ──► level shifters, switch wells
 ```
 
 Only a last line of `SIGNOFF PASS` from `signoff run` signs the design off. signoff is a tool that the
@@ -31,50 +32,63 @@ budgets, and none of it is a row of the specification. doc/datasheet.rst is the 
 ## Results
 
 The OTA, the nuller and the bias are drawn, and every figure below that involves them comes from their
-extracted layouts (capacitance), simulated together on the column with the feedback cell and the level
-shifters, which are schematics with estimated wire loads. The table is the `signoff run --release` of `make test`
-on this revision; the main configuration is signoff/prasettle.toml, the operating-point rows are in
-signoff/operating.toml (schematics, because they read device parameters), and the drawn blocks have
-configurations of their own. The model, logic and flow rows come from their command benches in the same
-run; the model is simulated against the column with the extracted blocks.
+extracted layouts (capacitance), simulated together on the column with the column bias, the switch rail,
+the feedback cell and the level shifters, which are schematics with estimated wire loads and well
+junctions. The table is a `signoff run signoff/prasettle.toml` of this revision, made before the CI run;
+the operating-point rows are in signoff/operating.toml (schematics, because they read device
+parameters), and the drawn blocks have configurations of their own, whose figures come from their last
+runs (the bias rows from this revision's signoff/bias.toml; the OTA and M16 rows from the previous
+revision's, since CI reruns them). The model, logic and flow rows come from their command benches in the
+same run.
 
 | Row | Limit | tt | slow | fast | View | Bench |
 |---|---|---|---|---|---|---|
-| Conversion error, % of full scale | ≤ 0.5 | 0.043 | 0.020 | 0.161 | extracted | convert |
-| Analog supply power, mW | ≤ 2.2 at tt | 1.995 | | | extracted | convert |
-| 0.1% settling of a 400 mV step, ns | ≤ 30 (stretch 20) | 13.35 | 12.59 | 13.78 | extracted | settle |
-| Phase margin in integrate, worst of 0.3, 0.6, 0.9 V, deg | ≥ 55 | 73.9 | 76.3 | 71.8 | extracted | loop |
-| Phase-margin spread over corners, deg | ≤ 12 (stretch 6) | 4.5 | | | extracted | loop |
-| Gain error, outputs 0.30 to 0.91 V, % | ≤ 0.3 at slow | | 0.024 | | extracted | gain |
-| Input offset, sigma of 30 samples, mV | ≤ 4 | 2.20 | | | extracted | offset |
-| Bias start-up after 10 ns and 10 us ramps, us | ≤ 2 | 0.057 | 0.066 | 0.051 | extracted | startup |
-| Injection: held zero-charge output less the output at reset, mV | ±1 (own) | +0.83 | -0.83 | -0.52 | extracted | convert |
-| Systematic input offset, mV | ±0.5 (own) | 0.08 | 0.10 | 0.18 | extracted | offset |
-| 0 fC after 100 fC, % of full scale | ≤ 0.1 (own) | 0.0004 | 0.0034 | 0.0039 | extracted | convert |
-| Conversion error, ADC preset 0 and 0.9 V, ss 0 C vddd 1.08 V vdda 3.6 V, % | ≤ 0.5 (own) | | 0.021 | | extracted | convert |
-| Largest voltage across any device, V | ≤ 3.3 (own) | 2.87 | 2.83 | 2.96 | extracted | convert |
-| Same at ss, 0 C, 3.6 V, V | ≤ 3.3 (own) | | 3.15 | | extracted | convert |
-| Largest junction forward bias, V | ≤ 0.3 (own) | 0.23 | 0.18 | 0.27 | extracted | convert |
-| Same at ss, 0 C, 3.6 V, V | ≤ 0.3 (own) | | 0.20 | | extracted | convert |
-| Settling step, mV | 400 ±4 (own) | 399.3 | 399.4 | 398.9 | extracted | settle |
-| Error from 15 ns on, % of the step | ≤ 0.03 (own) | 0.021 | 0.025 | 0.022 | extracted | settle |
-| Phase margin in reset, deg | ≥ 55 (own) | 69.6 | 72.7 | 65.0 | extracted | loop |
-| Model against transistors on settling time, % | ≤ 15 | 6.5 | 0.8 | 0.8 | model and extracted | model |
+| Conversion error, % of full scale | ≤ 0.5 | 0.035 | 0.016 | 0.166 | extracted | convert |
+| Analog supply power, mW | ≤ 2.2 at tt | 2.174 | | | extracted | convert |
+| 0.1% settling of a 400 mV step, ns | ≤ 30 (stretch 20) | 13.40 | 11.36 | 13.92 | extracted | settle |
+| Phase margin in integrate, worst of 0.3, 0.6, 0.9 V, deg | ≥ 55 | 73.7 | 75.8 | 72.2 | extracted | loop |
+| Phase-margin spread over corners, deg | ≤ 12 (stretch 6) | 3.6 | | | extracted | loop |
+| Gain error, outputs 0.30 to 0.91 V, % | ≤ 0.3 at slow | | 0.020 | | extracted | gain |
+| Input offset, sigma of 30 samples, mV | ≤ 4 | 1.33 | | | extracted | offset |
+| Bias start-up after 10 ns and 10 us ramps, us | ≤ 2 | 0.129 | 0.213 | 0.114 | extracted | startup |
+| Injection: held zero-charge output less the output at reset, mV | ±1 (own) | +0.34 | +0.70 | -0.88 | extracted | convert |
+| Systematic input offset, mV | ±0.5 (own) | 0.08 | 0.10 | 0.17 | extracted | offset |
+| 0 fC after 100 fC, % of full scale | ≤ 0.1 (own) | 0.0046 | 0.0034 | 0.0068 | extracted | convert |
+| Conversion error, ADC preset 0 and 0.9 V, ss 0 C vddd 1.08 V vdda 3.6 V, % | ≤ 0.5 (own) | | 0.018 | | extracted | convert |
+| Largest voltage across any device, V | ≤ 3.3 (own) | 2.91 | 2.91 | 3.24 | extracted | convert |
+| Same at ss, 0 C, 3.6 V, V | ≤ 3.3 (own) | | 3.22 | | extracted | convert |
+| Largest junction forward bias, V | ≤ 0.3 (own) | 0.20 | 0.19 | 0.23 | extracted | convert |
+| Same at ss, 0 C, 3.6 V, V | ≤ 0.3 (own) | | 0.19 | | extracted | convert |
+| Settling step, mV | 400 ±4 (own) | 399.4 | 400.4 | 398.8 | extracted | settle |
+| Error from 15 ns on, % of the step | ≤ 0.03 (own) | 0.020 | 0.008 | 0.020 | extracted | settle |
+| Phase margin in reset, deg | ≥ 55 (own) | 67.6 | 71.9 | 61.3 | extracted | loop |
+| Held output after a 50 mV, 1 ns supply step, worst of four cases, mV | ≤ 0.6 (own) | 2.82 | 2.55 | 3.32 (3.44 at 3.0 V) | extracted | supply, listed |
+| vdda to out at 1 MHz, integrate at 0.6 V, dB down | ≥ 40 (own) | 38.5 | 38.9 | 37.2 (36.5 at 3.0 V) | extracted | rejection, listed |
+| Switch rail, V | 2.1 to 2.8 (design) | 2.30 | 2.53 | 1.90 | schematic | shifter |
+| Model against transistors on settling time, % | ≤ 15 | 6.1 | 4.5 | 1.0 | model and extracted | model |
 | Feedback capacitor as the model takes it, fF | 88 to 112 (own) | 99.96 | 109.8 | 90.1 | extracted | model |
-| Held output noise, .noise estimate, uV rms | stretch, printed | 917 | 802 | 1115 | extracted | noise |
+| Held output noise, .noise estimate, uV rms | stretch, printed | 951 | | | extracted | noise |
 | Failed checks of the sequencer bench | 0 | 0 | | | model and RTL | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | Routing and antenna violations of the sequencer | 0 | 0 | | | routed | flow |
 | Setup and hold slack at 200 MHz, worst of slow and fast, 5% derate, ns | ≥ 0 | 1.733, 0.075 | | | routed | flow |
 | Complete conversions after the wake count without their valid pulse | 0 (own) | 0 | 0 | 0 | RTL in the column | convert |
 | Valid pulses that mark no such conversion | 0 (own) | 0 | 0 | 0 | RTL in the column | convert |
-| Reset switch open after rst_ph falls, ns | ≤ 3 (own) | 0.84 | 1.12 | 0.78 | schematic | shifter |
-| Same at ss, 0 C, vddd 1.08 V, vdda 3.6 V, ns | ≤ 3 (own) | | 1.02 | | schematic | shifter |
-| RC·gm7 over outputs of 0.3 to 0.9 V, ±% | ≤ 3 (own) | 0.67 | 0.49 | 1.11 | schematic | operating |
-| M1 margin to saturation, mV | ≥ 50 (own) | | 232 | 146 at 3.0 V | schematic | operating |
-| Bias start-up, bias alone, us | ≤ 2 (own) | 0.067 | 0.078 | 0.064 | extracted | bias |
+| Reset switch open after rst_ph falls, ns | ≤ 3 (own) | 0.68 | 0.87 | 0.80 | schematic | shifter |
+| Same at ss, 0 C, vddd 1.08 V, vdda 3.6 V, ns | ≤ 3 (own) | | 0.87 | | schematic | shifter |
+| RC·gm7 over outputs of 0.3 to 0.9 V, ±% | ≤ 3 (own) | 0.67 | 0.49 | 1.12 | schematic | operating |
+| M1 margin to saturation, mV | ≥ 50 (own) | | 231 | 146 at 3.0 V | schematic | operating |
+| Bias start-up, bias alone, us | ≤ 2 (own) | 0.13 | 0.22 | 0.11 | extracted | bias |
+| Bias output against the column's vdda, %/V | ≤ 1 (own) | 0.001 | 0.001 | 0.001 | extracted | bias |
 | OTA open-loop gain at 0.6 V, OTA alone, dB | ≥ 70 (own) | 82.6 | 83.3 | 79.8 | extracted | ota |
 | M16 resistance, nuller alone, kohm | 2.4 to 4.2 (own) | 3.00 | 2.92 | 3.38 | extracted | nuller |
+
+The two rows marked listed miss their limits after three recorded attempts each (doc/attempts) and stand
+in signoff/pending with `out_of_reach`. In both the path left is the input pair's tail current, which
+moves with vdda through M5's output conductance and through vbp's lag behind vdda, and M1's gate-source
+capacitance carries it onto the summing island. The vddd steps move the held output by at most 0.25 mV.
+The shifter bench's switch-rail figures are vdda less the rail (headroom) of 1.00, 0.47 and 1.70 V, and a
+dip of 71, 84 and 55 mV at the hold edge that is within 1.4 mV 15 ns later.
 
 The fast column of the M1 margin is ff, 100 C with vdda at 3.0 V, where the constant-gm overdrive is
 largest. The other rows of the operating-point bench give RC·gm7 of 10.37 to 10.73 over the three corners,
@@ -86,14 +100,14 @@ instance (99.96 fF at tt):
 
 | Charge, fC | Held, V | Expected, V |
 |---|---|---|
-| 0 | 0.30074 | 0.30074 |
-| 15.9 | 0.46016 | 0.46027 |
-| 29.5 | 0.59540 | 0.59555 |
-| 44.1 | 0.74164 | 0.74183 |
-| 60.3 | 0.90414 | 0.90440 |
-| 0 | 0.30073 | 0.30074 |
-| 106.7 | 1.36789 | 1.36829 |
-| 0 | 0.30073 | 0.30074 |
+| 0 | 0.30040 | 0.30040 |
+| 15.9 | 0.45983 | 0.45992 |
+| 29.5 | 0.59507 | 0.59521 |
+| 44.1 | 0.74131 | 0.74149 |
+| 60.3 | 0.90385 | 0.90406 |
+| 0 | 0.30043 | 0.30040 |
+| 106.7 | 1.36752 | 1.36794 |
+| 0 | 0.30043 | 0.30040 |
 
 Records too long for CI, each a make target whose result is written down with its run:
 
@@ -142,7 +156,7 @@ Each block is a hand-written SPICE subcircuit in cells/, with the reason for eac
 | ota | vdda vssa inp inn out vbp x cz vbp6 tail drain6 | PMOS pair M1/M2 (48/0.8 um) in an n-well on their common source, 160 uA tail M5; NMOS mirror M3/M4 (80/2 um) with wide-swing cascodes M3c/M4c; NMOS common source M7 (120/0.6 um); cascoded PMOS load M6/M6c (300 uA, 0.5 um long) biased from a local 30 uA stack (vbp6, vbpc), M6c's well on its own source; Cc 0.32 pF cap_cmim from out to cz |
 | nuller | vdda vssa vbp vbp6 x cz out n17 shift | triode M16 (10/0.6 um) from x to cz; replica finger M13 at M7's current density with its drain held at the output level by the cascode M15 and the follower M18; diode M12 stacked on M13 with its gate on M16's gate; 30 uA source M14 from vbp; start-up devices M17c and M19 |
 | colbias | vdda vssa ibias vbp | the column's local bias: PMOS diode xmpd (as MB3) that makes vbp from the column's vdda, NMOS cascode xmnc whose source takes the ibias wire, its gate vcg held against vssa by two NMOS diodes and 0.2 pF, 0.27 pF from vbp to vdda, start-up diode xmsu from vbp to vcg |
-| rail | vdda vddd vssa vsw | switch rail: two NMOS diodes and a PMOS VSG set about 2.4 V at tt, buffered by a folded flipped follower with a four-finger pass device and 1 pF of gate decoupling; start-up branch; 25 uA at tt |
+| rail | vdda vddd vssa vsw | switch rail: two NMOS diodes and a PMOS VSG set about 2.3 V at tt (1.9 V at fast, 2.53 V at slow), buffered by a folded flipped follower with a four-finger pass device and 1 pF of gate decoupling; a start-up kick from vdda so vsw follows the supply ramp; about 25 uA at tt |
 | feedback | vdda vssa sum out bl rst rstb hold holdb vsw | Cf 100 fF cap_cmim, reset TG (4 um NMOS, 0.3 um PMOS) and hold TG with NMOS dummy switches at sum, switch well on vsw |
 | levelshift | vddd vssa in out outb vsw | latch shifter and TG drivers on the switch rail vsw, so no device sees more than 3.3 V at vdda = 3.6 V |
 | colamp | vdda vddd vssa vref bl out rst_ph hold_ph | the bias cell and one column (cells/column.spice: colbias, rail, ota, nuller, feedback, two level shifters, the well junctions and estimated wire loads), joined by the farthest of 64 columns' ibias wire: 5 mm of Metal2 as four pi segments, 0.9 pF of cparasitic and 440 ohm of the kit's Rparasitic from its 88 mohm/sq |
@@ -161,7 +175,15 @@ and cells/colamp.spice carry them, and so does every bench that instantiates the
 | M11c | vbp6 | 29.10 | 22.52 | 11 |
 | M17c | n17 | 7.84 | 11.32 | 8 |
 | M18 | shift | 9.05 | 12.32 | 8.5 |
-| MS5 (bias) | n1 | 10.08 | 13.48 | 8 | The ADC switch (adc_track) is open through idle and the
+| MS5 (bias) | n1 | 10.08 | 13.48 | 8 |
+
+The wells of the cells that are not drawn yet all sit on the switch rail vsw: the switch PMOS well of the
+feedback cell (about 15 um², 8.8 fF), each shifter's PMOS well (about 56 um², 16 fF) and the rail
+follower's well (about 30 um², 11 fF). Their sizes are estimates until the cells are drawn, and each is a
+cparasitic of the kit's ddnwpsub value at 2.2 V of reverse bias, written inside the cell, because signoff
+does not take ddnwpsub in the schematic of a listed cell.
+
+The ADC switch (adc_track) is open through idle and the
 whole reset, and closes one whole cycle after rst_ph falls, so a nominal conversion takes 19 cycles.
 
 ### Sequencer
@@ -299,7 +321,13 @@ doc/model.rst gives the equations, how each parameter is taken, and the agreemen
 
 ## Open items
 
-signoff/pending lists what is short of the design's own aims or budgets: the model's agreement at tt
-(6.5% against an aim of 5%), the noise estimate against its budget, and two results outside the rows'
-corners (the settling tail at five crossings and the injection at tt with vdda at 3.6 V). doc/design_review.rst holds the review of the plan and of the first circuit with the row or run
-that covers each finding. doc/failures/ keeps a short note on each design failure met so far.
+signoff/pending lists what is open. Four own rows miss after three recorded attempts each and carry
+`out_of_reach`: the held output after a 50 mV vdda step (supply_step and supply_step_hot_low) and vdda's
+rejection at 1 MHz (vdda_rejection and vdda_rejection_hot_low). The rest is short of the design's own aims
+or budgets (the model's agreement at tt, 6.1% against an aim of 5%, and the noise estimate, which also
+rose with this revision), results outside the rows' corners (the settling tail at five crossings and the
+injection at tt with vdda at 3.6 V), and the parts of the plan that wait for the drawn column and the
+array (a whole-column abort case, power-down, the column's pins, crosstalk and bias distribution).
+doc/design_review.rst holds the review of the plan, of the first circuit and of the signed-off column,
+with the row or run that covers each finding. doc/failures/ keeps a short note on each design failure met
+so far.
