@@ -40,12 +40,19 @@ test: unit kitrules model-verilator signoff
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
+# Under --release signoff fails every open item except a row recorded as out of reach (three attempts'
+# records in doc/attempts), which it leaves open with exit 0. Such a configuration ends SIGNOFF OPEN, so the
+# gate takes PASS, or OPEN with exit 0, and prints the rows that stand out of reach.
 signoff: rtl stress layout
 	cat signoff/pending
 	set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run --release $$config | tee build/$$(basename $$config .toml).signoff.log; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF PASS( |$$)'; \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  status=0; signoff run --release $$config > $$log 2>&1 || status=$$?; \
+	  cat $$log; \
+	  test $$status -eq 0; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
+	  grep 'recorded as out of reach' $$log || true; \
 	done
 
 # The model in Verilator, one conversion

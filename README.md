@@ -27,7 +27,9 @@ supply (vdda). The sequencer is synthesisable SystemVerilog on the 1.08 to 1.32 
 Only a last line of `SIGNOFF PASS` from `signoff run` signs the design off. signoff is a tool that the
 project needs; it is installed with the machine image and is not part of this repository. Every part of
 the specification is built. signoff/pending lists what is still short of the design's own aims and
-budgets, and none of it is a row of the specification. doc/datasheet.rst is the product's datasheet.
+budgets, and none of it is a row of the specification. The main configuration ends `SIGNOFF OPEN`, not
+signed off, because four of the design's own rows (the supply steps and vdda's rejection) are out of reach
+after three recorded attempts each. doc/datasheet.rst is the product's datasheet.
 
 ## Results
 
@@ -143,7 +145,9 @@ folder, and the model bench copies it into its own.
 
 `make test` builds the sequencer for d_cosim, the node list of the device-voltage measurement and the
 drawn blocks (build/gds), prints signoff/pending before the sign-off, and runs `signoff run --release` on
-each configuration, so it fails unless each one ends `SIGNOFF PASS` with nothing open. `make layout` draws the blocks and renews doc/layout/*.png, and
+each configuration. It fails unless each one ends `SIGNOFF PASS`, or `SIGNOFF OPEN` with signoff's exit 0,
+which under `--release` means that every open item is a row recorded as out of reach and listed in
+signoff/pending; it prints those rows. `make layout` draws the blocks and renews doc/layout/*.png, and
 `make kitrules` measures them.
 
 ## Blocks
