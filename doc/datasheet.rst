@@ -19,8 +19,9 @@ tracks the NMOS threshold and follows neither supply.
 Specification
 -------------
 
-The figures below are from ``signoff run --release signoff/prasettle.toml``, as ``make test`` and
-.ci/run make it on this revision, unless a row names another run. "Extracted" means that the OTA, nuller
+The figures below are from ``signoff run signoff/prasettle.toml`` on this revision's circuit, the run
+made before CI, unless a row names another run. The flow and logic rows come from the command benches of
+that run. "Extracted" means that the OTA, nuller
 and bias are their extracted layouts in the whole column. The three corners are tt (3.3 V, 27 C, vddd 1.2 V), slow (ss,
 3.0 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 3.6 V, 100 C, best-case passives, vddd
 1.32 V).
